@@ -1,0 +1,31 @@
+* cobias supply rejection: 100 mV, 10 kHz sine on VDDH, 400 uA into 1.4 kOhm, released
+.include ../circuits/cobias_ls.spice
+.include ../circuits/cobias_dac.spice
+.include ../circuits/cobias_core.spice
+.include ../circuits/cobias.spice
+.include harness.spice
+.param rs=1400 code=184
+.option reltol=1e-5 abstol=1e-13
+
+* The ripple starts 40 us after release and is read over three periods after the first.
+VDDH vddh 0 sin({vdd} 0.1 10k 40u)
+VDDL vddl 0 {vddl}
+Vrstctl rstctl 0 pwl(0 1 1u 1 1.001u 0)
+XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
+
+.tran 50n 440u 0 200n
+.control
+run
+meas tran quiet avg v(isense) from=20u to=40u
+meas tran highest max v(isense) from=140u to=440u
+meas tran lowest min v(isense) from=140u to=440u
+let di_ua = (highest - quiet)*1e6
+if quiet - lowest > highest - quiet
+  let di_ua = (quiet - lowest)*1e6
+end
+let ibias_ua = quiet*1e6
+print ibias_ua di_ua
+set rails_path = xh.xdut.xopen
+set rails_vddh = vddh
+.include rails.spice
+.endc

@@ -1,0 +1,54 @@
+.subckt cobias_open VDDH VDDL VSS VREF IREF RESET TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
++ OPOUT FB GATE HOLD
+
+* TRIM AND RESET LEVEL SHIFTERS
+XLS7 VDDH VDDL VSS TRIM7 D7 D7B cobias_ls
+XLS6 VDDH VDDL VSS TRIM6 D6 D6B cobias_ls
+XLS5 VDDH VDDL VSS TRIM5 D5 D5B cobias_ls
+XLS4 VDDH VDDL VSS TRIM4 D4 D4B cobias_ls
+XLS3 VDDH VDDL VSS TRIM3 D3 D3B cobias_ls
+XLS2 VDDH VDDL VSS TRIM2 D2 D2B cobias_ls
+XLS1 VDDH VDDL VSS TRIM1 D1 D1B cobias_ls
+XLS0 VDDH VDDL VSS TRIM0 D0 D0B cobias_ls
+XLSR VDDH VDDL VSS RESET RST5 RST5B cobias_ls
+
+* DAC AND CORE
+XDAC VSS IREF NBIAS VB D7 D6 D5 D4 D3 D2 D1 D0 cobias_dac
+XCORE VDDH VSS VREF IOUT VB NBIAS OPOUT FB GATE HOLD cobias_core
+
+* RESET SWITCH
+* The switch sits in its own p-well over deep n-well with the body on VB, so with HOLD at VB
+* neither of its junctions on HOLD has any bias and nothing leaks onto the gate. The deep n-well
+* is tied to VREF, which is present before either supply, so the well junction never conducts
+* while VDDH ramps.
+XSW HOLD RST5 VB VB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; small, to keep charge injection low
+XDPW VB VREF sky130_fd_pr__model__parasitic__diode_pw2dn area=64 perim=32 ; isolated p-well, 8 x 8 um
+XDNW VSS VREF sky130_fd_pr__model__parasitic__diode_ps2dn area=144 perim=48 ; deep n-well ring, 12 x 12 um
+
+* WIRE LOADS
+Cw_d7 D7 VSS 10f ; 100 um from the shifter row to the DAC
+Cw_d6 D6 VSS 10f
+Cw_d5 D5 VSS 10f
+Cw_d4 D4 VSS 10f
+Cw_d3 D3 VSS 10f
+Cw_d2 D2 VSS 10f
+Cw_d1 D1 VSS 10f
+Cw_d0 D0 VSS 10f
+Cw_d7b D7B VSS 2f ; unused complements, local only
+Cw_d6b D6B VSS 2f
+Cw_d5b D5B VSS 2f
+Cw_d4b D4B VSS 2f
+Cw_d3b D3B VSS 2f
+Cw_d2b D2B VSS 2f
+Cw_d1b D1B VSS 2f
+Cw_d0b D0B VSS 2f
+Cw_rst5 RST5 VSS 15f ; 150 um to the switch beside the core
+Cw_rst5b RST5B VSS 2f
+Cw_vb VB VSS 30f ; DAC output across to the replica
+Cw_nbias NBIAS VSS 30f ; DAC bias across to the op-amp
+.ends cobias_open
+
+.subckt cobias VDDH VDDL VSS VREF IREF RESET TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
+XOPEN VDDH VDDL VSS VREF IREF RESET TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
++ OPOUT OPOUT GATE GATE cobias_open
+.ends cobias

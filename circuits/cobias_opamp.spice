@@ -1,0 +1,38 @@
+.subckt cobias_opamp VDDH VSS INP INN OUT NBIAS
+
+* BIAS
+XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8 ad=12 as=15 pd=44.8 ps=56 ; 8 NBIAS units, 20 uA tail
+XMNB VPC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2 ; one NBIAS unit, 2.5 uA into the cascode bias
+XMBC VPC VPC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; weak diode, sets VPC about 1.7 V below VDDH for both cascodes
+
+* INPUT PAIR
+XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=48 as=60 pd=164.8 ps=206 ; 320 um2 for low flicker noise, wide for gm/Id near weak inversion
+XM2 D2 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=48 as=60 pd=164.8 ps=206
+XM1C MIRG VPC D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; holds the pair drains near 2 V, since impact ionization at 3.5 V cost 9 dB of gain at ff_hot
+XM2C X2 VPC D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4
+
+* CASCODED MIRROR LOAD
+XM3 MIRS MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=3 as=6 pd=11.2 ps=22.4 ; short enough to keep the mirror pole far above unity gain
+XM4 X2S MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=3 as=6 pd=11.2 ps=22.4
+XM3C MIRG VPC MIRS VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; cascode lifts the first-stage gain past 80 dB
+XM4C X2 VPC X2S VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4
+
+* OUTPUT STAGE
+XM5 OUT X2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=120 as=132 pd=412 ps=453.2 ; sources up to 560 uA with 0.25 V of saturation voltage
+XM6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8 ad=12 as=15 pd=44.8 ps=56 ; 8 NBIAS units, 20 uA pull-down
+
+* COMPENSATION
+XCC1 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 ; three units of 1.67 pF set unity gain near 6 MHz
+XCC2 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XCC3 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+
+* WIRE LOADS
+Cw_TAIL TAIL VSS 5f ; local, pair sources
+Cw_D1 D1 VSS 2f ; local
+Cw_D2 D2 VSS 2f ; local
+Cw_VPC VPC VSS 5f ; local, cascode gates
+Cw_MIRG MIRG VSS 5f ; local, mirror gates
+Cw_MIRS MIRS VSS 2f ; local
+Cw_X2S X2S VSS 2f ; local
+Cw_X2 X2 VSS 20f ; first-stage output across to the output device and Cc
+.ends cobias_opamp

@@ -1,0 +1,193 @@
+"""Production trim of the bias current: a binary search of the code in one ngspice run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import spice
+from .ngshared import Ngspice
+
+TARGET_MV = 420.0
+BITS = 8
+FIXED_UA = 11.5
+LSB_UA = 0.0735
+RATIO = 16
+RELEASE_S = 1e-6
+SETTLE_S = 20e-6
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def nominal_code(rs):
+    """The code that the nominal transfer I = 16 (11.5 uA + code x 73.5 nA) gives for 420 mV across rs."""
+    current_ua = TARGET_MV / rs * 1000
+    return min(2 ** BITS - 1, max(0, round((current_ua / RATIO - FIXED_UA) / LSB_UA)))
+
+
+def search(drop, target=TARGET_MV, bits=BITS, reach=2):
+    """(code, drop, tried): the code whose drop is nearest the target. A successive approximation from the MSB keeps
+    each bit whose drop stays at or below the target. A step down at a major transition can leave it on the far side
+    of that step, so the codes within reach of the result are tried too, again from the best, until none is nearer.
+    drop(code) returns millivolts."""
+    tried = {}
+
+    def measure(code):
+        if code not in tried:
+            value = drop(code)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TrimError(f"the drop at code {code} is {value!r}")
+            tried[code] = float(value)
+        return tried[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if measure(trial) <= target:
+            code = trial
+    while True:
+        around = [other for other in range(code - reach, code + reach + 1) if 0 <= other < 2 ** bits]
+        nearest = min(around, key=lambda other: (abs(measure(other) - target), other))
+        if nearest == code:
+            return code, tried[code], tried
+        code = nearest
+
+
+def worse(*errors):
+    """The error of largest magnitude."""
+    return max(errors, key=abs)
+
+
+def deck(header, netlist, rs, code):
+    root = spice.ROOT
+    return "\n".join([
+        "* cobias trim search",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {root / 'circuits' / 'cobias.spice'}",
+        f".include {root / 'benches' / 'harness.spice'}",
+        f".param rs={rs:g} code={code} held=1",
+        ".option gmin=1e-16",
+        "VDDH vddh 0 {vdd}",
+        "VDDL vddl 0 {vddl}",
+        f"Vrstctl rstctl 0 pwl(0 {{held}} {RELEASE_S:g} {{held}} {RELEASE_S + 1e-9:g} 0)",
+        "XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}",
+        ".end",
+    ]) + "\n"
+
+
+class Bench:
+    """The macro in one ngspice, with the sensor rs on IOUT."""
+
+    def __init__(self, header, netlist, rs, folder):
+        self.rs, self.folder = rs, Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / "trim.sp"
+        path.write_text(deck(header, netlist, rs, nominal_code(rs)))
+        self.ngspice = Ngspice()
+        self.operating_points = 0
+        try:
+            self.ngspice.source(path)
+        finally:
+            self.save()
+
+    def save(self):
+        (self.folder / "trim.log").write_text(self.ngspice.log)
+
+    def _set(self, code, held):
+        self.ngspice.command(f"alterparam code = {code}")
+        self.ngspice.command(f"alterparam held = {held}")
+        self.ngspice.command("reset")
+
+    def held_drop(self, code):
+        """Sensor drop in mV at a code, under reset."""
+        self._set(code, 1)
+        self.ngspice.command("op")
+        self.operating_points += 1
+        return self.ngspice.value("v(isense)") * self.rs * 1000
+
+    def released_drop(self, code):
+        """(drop in mV, gate less VB in mV) at a code, released. The deck's gmin sits far below the pseudo-resistor's
+        conductance, because an option command in ngspice does not reach the devices."""
+        self._set(code, 0)
+        self.ngspice.command("op")
+        gate = self.ngspice.value("v(xh.xdut.gate)") - self.ngspice.value("v(xh.xdut.xopen.vb)")
+        return self.ngspice.value("v(isense)") * self.rs * 1000, gate * 1000
+
+    def settled_drop(self, code):
+        """Drop in mV 20 us after release, from the held operating point at a code."""
+        self._set(code, 1)
+        self.ngspice.command(f"tran 10n {RELEASE_S + SETTLE_S:g}")
+        self.ngspice.command(f"meas tran settled find v(isense) at={RELEASE_S + SETTLE_S:g}")
+        return self.ngspice.value("settled") * self.rs * 1000
+
+
+def trim(header, netlist, rs, folder):
+    """The figures of one trim: pre-trim error, the searched code, and the worse of the two released checks."""
+    bench = Bench(header, netlist, rs, folder)
+    try:
+        pretrim_code = nominal_code(rs)
+        pretrim = bench.held_drop(pretrim_code)
+        code, held, tried = search(bench.held_drop)
+        settled = bench.settled_drop(code)
+        released, gate = bench.released_drop(code)
+    finally:
+        bench.save()
+    errors = {"tran": settled - TARGET_MV, "op": released - TARGET_MV}
+    worse_error = worse(errors["tran"], errors["op"])
+    return {
+        "pretrim_code": pretrim_code, "pretrim_drop_mv": pretrim, "pretrim_error_mv": pretrim - TARGET_MV,
+        "code": code, "held_drop_mv": held, "held_error_mv": held - TARGET_MV, "codes_tried": len(tried),
+        "error_tran_mv": errors["tran"], "error_op_mv": errors["op"], "error_mv": worse_error, "dgate_mv": gate,
+    }
+
+
+def netlist_of_sources(folder):
+    """The leaf cells' schematics, for runs outside the sign-off command."""
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join(f".include {spice.ROOT / 'circuits' / name}.spice\n" for name in ("cobias_ls", "cobias_dac", "cobias_core")))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cobias.trim", description="Trim the bias current for 420 mV across a sensor.")
+    parser.add_argument("--rs", type=float, default=float(os.environ.get("SIGNOFF_RS", 1400)), help="sensor resistance, Ohm")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--seed", type=int, help="a mismatch sample (1 or more)")
+    parser.add_argument("--out", help="run folder")
+    args = parser.parse_args(argv)
+    try:
+        if not 500 <= args.rs <= 5000:
+            raise ValueError(f"a sensor of {args.rs:g} Ohm is outside 500 to 5000 Ohm")
+        if "SIGNOFF_HEADER" in os.environ:
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        else:
+            if args.seed is not None and args.seed < 1:
+                raise ValueError("a seed is 1 or more")
+            chosen = spice.corner(args.corner, args.temp, args.vdd)
+            folder = Path(args.out or spice.ROOT / "build" / "trim" / f"{chosen.name}_rs{args.rs:g}_seed{args.seed or 0}")
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.spice"
+            header.write_text(spice.header(chosen, args.seed))
+            netlist = netlist_of_sources(folder)
+            print(f"trim at {chosen}, rs {args.rs:g} Ohm" + f", mismatch sample {args.seed}" * (args.seed is not None))
+        result = trim(header, netlist, args.rs, folder)
+    except (ValueError, spice.SimulationError, TrimError) as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"before trim: code {result['pretrim_code']}, sensor drop {result['pretrim_drop_mv']:.2f} mV")
+    print(f"after trim: code {result['code']}, sensor drop {result['held_drop_mv']:.2f} mV held, "
+          f"{TARGET_MV + result['error_tran_mv']:.2f} mV 20 us after release, {TARGET_MV + result['error_op_mv']:.2f} mV released (.op)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
