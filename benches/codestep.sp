@@ -1,7 +1,4 @@
 * cobias code step: 1.05 kOhm released at code 48, stepped to 184 under the shortest RESET pulse
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1050 code=48 code2=184 tstep=40u held=1
@@ -15,6 +12,8 @@ VDDL vddl 0 {vddl}
 Vrstctl rstctl 0 pwl(0 {held} 1u {held} 1.001u 0 40u 0 40.001u 1 90u 1 90.001u 0)
 XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code2} tstep={tstep} rs={rs}
 
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 10n 110u
 .control
 run

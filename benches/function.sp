@@ -1,7 +1,4 @@
 * cobias function: power-up and release at codes 0 and 255 into 1.4 kOhm
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=0 code2=255 tstep=101u
@@ -13,6 +10,8 @@ VDDL vddl 0 pwl(0 0 1u 0 11u {vddl})
 Vrstctl rstctl 0 pwl(0 1 61u 1 61.001u 0 100u 0 100.001u 1 151u 1 151.001u 0)
 XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code2} tstep={tstep} rs={rs}
 
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 10n 172u
 .control
 run

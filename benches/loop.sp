@@ -1,7 +1,4 @@
 * cobias stability: Tian's double injection at both loop-break pairs, released, at the trimmed code
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 held=1 code=184

@@ -1,7 +1,4 @@
 * cobias bias-current noise, loop closed, 400 uA into 1.4 kOhm
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 held=1 code=184

@@ -1,7 +1,4 @@
 * cobias overhead power at 400 uA into 1.4 kOhm, released
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=184
@@ -12,6 +9,8 @@ Vrstctl rstctl 0 pwl(0 1 1u 1 1.001u 0)
 XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
 
 * The sensor current comes from VDDH through the op-amp's output stage, so it is taken out.
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 10n 40u
 .control
 run

@@ -1,7 +1,4 @@
 * cobias reset release: current 20 us after release against its held value, both supply orders
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=120
@@ -17,6 +14,8 @@ Vrstctl rstctl 0 pwl(0 1 81u 1 81.001u 0)
 XA vddh_a vddl_a rstctl iout_a isense_a cobias_tester code={code} code2={code} rs={rs}
 XB vddh_b vddl_b rstctl iout_b isense_b cobias_tester code={code} code2={code} rs={rs}
 
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 10n 102u
 .control
 run

@@ -1,7 +1,4 @@
 * cobias supply rejection: 100 mV, 10 kHz sine on VDDH, 400 uA into 1.4 kOhm, released
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=184
@@ -13,6 +10,8 @@ VDDL vddl 0 {vddl}
 Vrstctl rstctl 0 pwl(0 1 1u 1 1.001u 0)
 XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
 
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 50n 440u 0 200n
 .control
 run

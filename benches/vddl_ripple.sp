@@ -1,7 +1,4 @@
 * cobias logic-supply rejection: 100 mV, 10 MHz square with 1 ns edges on VDDL, released
-.include ../circuits/cobias_ls.spice
-.include ../circuits/cobias_dac.spice
-.include ../circuits/cobias_core.spice
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=184
@@ -14,6 +11,8 @@ VDDL vddl 0 pulse({vddl-0.05} {vddl+0.05} 20u 1n 1n 49n 100n)
 Vrstctl rstctl 0 pwl(0 1 1u 1 1.001u 0)
 XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
 
+* Gear integration: the trapezoidal rule rings on the stiff gate and VB nodes after release.
+.option method=gear
 .tran 1n 24u 0 5n
 .control
 run

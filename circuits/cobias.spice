@@ -20,10 +20,9 @@ XCORE VDDH VSS VREF IOUT VB NBIAS OPOUT FB GATE HOLD cobias_core
 * The switch sits in its own p-well over deep n-well with the body on VB, so with HOLD at VB
 * neither of its junctions on HOLD has any bias and nothing leaks onto the gate. The deep n-well
 * is tied to VREF, which is present before either supply, so the well junction never conducts
-* while VDDH ramps.
+* while VDDH ramps. The kit's parasitic well diodes carry microamps in a transient at reverse
+* bias, so the well junctions are estimated as capacitance among the wire loads.
 XSW HOLD RST5 VB VB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; small, to keep charge injection low
-XDPW VB VREF sky130_fd_pr__model__parasitic__diode_pw2dn area=64 perim=32 ; isolated p-well, 8 x 8 um
-XDNW VSS VREF sky130_fd_pr__model__parasitic__diode_ps2dn area=144 perim=48 ; deep n-well ring, 12 x 12 um
 
 * WIRE LOADS
 Cw_d7 D7 VSS 10f ; 100 um from the shifter row to the DAC
@@ -44,7 +43,7 @@ Cw_d1b D1B VSS 2f
 Cw_d0b D0B VSS 2f
 Cw_rst5 RST5 VSS 15f ; 150 um to the switch beside the core
 Cw_rst5b RST5B VSS 2f
-Cw_vb VB VSS 30f ; DAC output across to the replica
+Cw_vb VB VSS 40f ; DAC output across to the replica, and the switch's 8 x 8 um p-well over deep n-well
 Cw_nbias NBIAS VSS 30f ; DAC bias across to the op-amp
 .ends cobias_open
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cobias.limits.toml"
+CONFIG = ROOT / "signoff" / "cobias.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "low", "high")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -111,6 +112,19 @@ def spiceinit(folder):
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
+def leaf_cells():
+    """The schematics of the leaf cells that the sign-off configuration lists. Decks hold only the levels above."""
+    library = tomllib.loads(CONFIG.read_text())["library"]
+    return [ROOT / library["schematic"].replace("{cell}", name) for name in library["cells"]]
+
+
+def cells_netlist(folder):
+    """A file that includes every leaf cell, as the sign-off command's netlist does."""
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join(f".include {cell}\n" for cell in leaf_cells()))
+    return path
+
+
 def deck_body(path):
     """A deck less its title and .end, with its relative includes made absolute so that it runs from any folder."""
     path = Path(path).resolve()
@@ -150,7 +164,11 @@ def run(deck, chosen, folder, params=None, seed=None, minutes=30):
     environment = spiceinit(folder)
     extra = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     # The corner's parameters come after the deck's, because the last .param wins.
-    text = f"* {Path(deck).stem} at {chosen}\n{header(chosen, seed)}{deck_body(deck)}\n{header_params(chosen)}{extra}.end\n"
+    body = deck_body(deck)
+    # A block bench includes its own block; a macro bench gets every leaf cell, as under the sign-off command.
+    own = any(f".include {cell}" in body for cell in leaf_cells())
+    cells = "" if own else f".include {cells_netlist(folder)}\n"
+    text = f"* {Path(deck).stem} at {chosen}\n{header(chosen, seed)}{cells}{body}\n{header_params(chosen)}{extra}.end\n"
     path = folder / f"{Path(deck).stem}.sp"
     path.write_text(text)
     try:

@@ -70,7 +70,7 @@ def deck(header, netlist, rs, code):
         f".include {root / 'circuits' / 'cobias.spice'}",
         f".include {root / 'benches' / 'harness.spice'}",
         f".param rs={rs:g} code={code} held=1",
-        ".option gmin=1e-16",
+        ".option gmin=1e-16 method=gear",
         "VDDH vddh 0 {vdd}",
         "VDDL vddl 0 {vddl}",
         f"Vrstctl rstctl 0 pwl(0 {{held}} {RELEASE_S:g} {{held}} {RELEASE_S + 1e-9:g} 0)",
@@ -145,13 +145,6 @@ def trim(header, netlist, rs, folder):
     }
 
 
-def netlist_of_sources(folder):
-    """The leaf cells' schematics, for runs outside the sign-off command."""
-    path = Path(folder) / "cells.spice"
-    path.write_text("".join(f".include {spice.ROOT / 'circuits' / name}.spice\n" for name in ("cobias_ls", "cobias_dac", "cobias_core")))
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cobias.trim", description="Trim the bias current for 420 mV across a sensor.")
     parser.add_argument("--rs", type=float, default=float(os.environ.get("SIGNOFF_RS", 1400)), help="sensor resistance, Ohm")
@@ -175,7 +168,7 @@ def main(argv=None):
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "header.spice"
             header.write_text(spice.header(chosen, args.seed))
-            netlist = netlist_of_sources(folder)
+            netlist = spice.cells_netlist(folder)
             print(f"trim at {chosen}, rs {args.rs:g} Ohm" + f", mismatch sample {args.seed}" * (args.seed is not None))
         result = trim(header, netlist, args.rs, folder)
     except (ValueError, spice.SimulationError, TrimError) as error:
