@@ -16,6 +16,8 @@ LSB_UA = 0.0735
 RATIO = 16
 RELEASE_S = 1e-6
 SETTLE_S = 20e-6
+WINDOW_S = 10.0
+CAC_F = 60e-12
 
 
 class TrimError(RuntimeError):
@@ -75,6 +77,11 @@ def deck(header, netlist, rs, code):
         "VDDL vddl 0 {vddl}",
         f"Vrstctl rstctl 0 pwl(0 {{held}} {RELEASE_S:g} {{held}} {RELEASE_S + 1e-9:g} 0)",
         "XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}",
+        # Released, the gate hangs on the pseudo-resistor, which reaches 1e17 Ohm when cold, and ngspice resolves
+        # the current at HOLD only to about 1e-18 A. A resistor of the window over CAC from the gate to VB makes
+        # the released operating point the gate's level after that window: a leak I moves it by I times the
+        # smaller of the pseudo-resistor and the window's resistance, which is what the gate reaches by then.
+        f"Rwindow xh.xdut.gate xh.xdut.xopen.vb {WINDOW_S / CAC_F:.4g}",
         ".end",
     ]) + "\n"
 
@@ -110,8 +117,9 @@ class Bench:
         return self.ngspice.value("v(isense)") * self.rs * 1000
 
     def released_drop(self, code):
-        """(drop in mV, gate less VB in mV) at a code, released. The deck's gmin sits far below the pseudo-resistor's
-        conductance, because an option command in ngspice does not reach the devices."""
+        """(drop in mV, gate less VB in mV) at a code, released, as the gate stands 10 s after release. The deck's gmin
+        sits far below the pseudo-resistor's conductance, because an option command in ngspice does not reach the
+        devices."""
         self._set(code, 0)
         self.ngspice.command("op")
         gate = self.ngspice.value("v(xh.xdut.gate)") - self.ngspice.value("v(xh.xdut.xopen.vb)")
@@ -121,8 +129,10 @@ class Bench:
         """Drop in mV 20 us after release, from the held operating point at a code."""
         self._set(code, 1)
         self.ngspice.command(f"tran 10n {RELEASE_S + SETTLE_S:g}")
-        self.ngspice.command(f"meas tran settled find v(isense) at={RELEASE_S + SETTLE_S:g}")
-        return self.ngspice.value("settled") * self.rs * 1000
+        times = self.ngspice.vector("time")
+        if abs(times[-1] - (RELEASE_S + SETTLE_S)) > 1e-9:
+            raise TrimError(f"the transient ended at {times[-1]:g} s")
+        return self.ngspice.value("v(isense)") * self.rs * 1000
 
 
 def trim(header, netlist, rs, folder):
@@ -178,7 +188,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"before trim: code {result['pretrim_code']}, sensor drop {result['pretrim_drop_mv']:.2f} mV")
     print(f"after trim: code {result['code']}, sensor drop {result['held_drop_mv']:.2f} mV held, "
-          f"{TARGET_MV + result['error_tran_mv']:.2f} mV 20 us after release, {TARGET_MV + result['error_op_mv']:.2f} mV released (.op)")
+          f"{TARGET_MV + result['error_tran_mv']:.2f} mV 20 us after release, {TARGET_MV + result['error_op_mv']:.2f} mV released and settled for 10 s (.op)")
     return 0
 
 

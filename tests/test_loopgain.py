@@ -99,3 +99,21 @@ def test_garbled_or_missing_file_fails(tmp_path):
 def test_post_script_fails_without_its_files(tmp_path, capsys):
     assert loopgain.main([str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith("error:")
+
+
+def run_known(tmp_path, **params):
+    from cobias import spice
+    spice.run(spice.ROOT / "tests" / "cases" / "tian_known.sp", spice.corner("tt"), tmp_path, params)
+    return [loopgain.margin(*loopgain.read(tmp_path / f"loop_{name}.txt"), starts_below=True) for name in ("tia", "gate")]
+
+
+def test_tian_injection_on_a_known_loop(tmp_path):
+    # One high-pass: the upper crossing (910 kHz, 65.59 deg) is the worse; two: the lower (31.6 mHz, 3.63 deg).
+    (upper, upper_hz, upper_count), (lower, lower_hz, lower_count) = run_known(tmp_path)
+    assert upper == pytest.approx(65.59, abs=0.1) and upper_hz == pytest.approx(910.18e3, rel=0.01) and upper_count == 2
+    assert lower == pytest.approx(3.63, abs=0.1) and lower_hz == pytest.approx(31.64e-3, rel=0.01) and lower_count == 2
+
+
+def test_tian_injection_sees_a_doubled_gain(tmp_path):
+    (upper, upper_hz, _), _ = run_known(tmp_path, gain=6000)
+    assert upper < 60 and upper_hz > 1.3e6

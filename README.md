@@ -1,0 +1,91 @@
+# cobias
+
+cobias is a SKY130 hard macro that biases a 1.4 kOhm tunnelling-magnetoresistive sensor at up to 400 uA with at most 4.5 pA/rtHz of current noise at 10 kHz. A 5 V PMOS current source (MCS) feeds the sensor, and its own noise is suppressed by a transimpedance loop: the source of MCS is the virtual ground of a TIA that holds it at VREF and sources the whole bias current through a 3 kOhm feedback resistor, and the TIA output is AC-coupled back to the gate of MCS. The output noise is then the source's own noise divided by the loop gain plus the 4kT/R of the feedback resistor, as in "A TMR sensing microsystem with an ultra-low-noise current bias and a 10-bit current DAC", Section II.A. The DC current is set apart from the loop by a 1:16 replica of MCS that carries a fixed current plus an 8-bit trim DAC, and it is trimmed in production.
+
+```
+ VDDL   TRIM[7:0] RESET                      VDDH
+  |        |        |                          |
+  |   [9 x cobias_ls, 1.8 V to 5 V]            |
+  |        | D[7:0]     | RST5           +-----+------------------+
+  |   +----v------+     |                |  cobias_opamp (5 V)    |
+IREF->| cobias_dac|     |       VREF---->|+                  OUT  |--+-- OPOUT
+  |   | 11.5 uA + |     |           +--->|-                       |  |
+  |   | 8b x 73.5n|     |           |    +------------------------+  |
+  |   +----+------+     |           | S                              |
+  |        | VB         |           +------[RFB 3k]----------+-- FB --+
+  |        v            |           |                        |
+  |   replica 1:16 ---[RP]----+ HOLD |                     [CAC 60p]
+  |   (source on VREF)  |     |      |                        |
+  |        +----[reset switch]+--- GATE --->|g  MCS, s = S, well = S
+  |                                                          d
+  |                                                          +--> IOUT -> sensor
+```
+
+The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The sensors need about 400 uA (1.05 kOhm) and 240 uA (1.75 kOhm) for their 420 mV.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| `cobias` | circuits/cobias.spice | VDDH VDDL VSS VREF IREF RESET TRIM7..TRIM0 IOUT |
+| `cobias_open` | circuits/cobias.spice | as `cobias`, plus the loop-break pairs OPOUT FB GATE HOLD |
+| `cobias_core` | circuits/cobias_core.spice | VDDH VSS VREF IOUT VB NBIAS OPOUT FB GATE HOLD |
+| `cobias_opamp` | circuits/cobias_opamp.spice | VDDH VSS INP INN OUT NBIAS |
+| `cobias_pseudores` | circuits/cobias_pseudores.spice | A B W |
+| `cobias_dac` | circuits/cobias_dac.spice | VSS IREF NBIAS OUT D7..D0 |
+| `cobias_ls` | circuits/cobias_ls.spice | VDDH VDDL VSS IN OUT OUTB |
+
+## Pins and sequence
+
+| Pin | Use |
+|---|---|
+| VDDH | 4.5 to 5.5 V |
+| VDDL | logic supply, 1.62 to 1.98 V |
+| VREF | 2.0 V reference from the bench; carries the replica and DAC current |
+| IREF | 10 uA into the pin |
+| TRIM7..TRIM0 | trim code, 1.8 V logic |
+| RESET | 1.8 V logic, high ties the gate of MCS to VB |
+| IOUT | bias current into the sensor |
+
+- Power up with RESET high, in either supply order, with VREF and IREF present.
+- Hold RESET high for at least 50 us after power-up and after every change of the trim code. The gate then sits at VB and the TIA settles. A shorter pulse leaves the current off its value, and CAC keeps that error for seconds.
+- Release RESET. The current is within 0.5 % of its held value 20 us later.
+- The trim search runs with RESET high. Each step changes the code and waits 50 us before the sensor drop is read.
+
+## Results
+
+Figures from `signoff run signoff/cobias.toml` on 2026-12-22, every block simulated from its schematic (no layout yet), worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). The verdict was SIGNOFF OPEN: the model's row is pending.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Noise at 10 kHz, 400 uA into 1.4 kOhm | at most 4.5 pA/rtHz | 2.66 pA/rtHz | ff_hot |
+| Noise at 1 kHz (stretch) | at most 5 pA/rtHz | 2.86 pA/rtHz | tt |
+| Held over closed-loop noise at 10 kHz (stretch) | at least 2 | 119 | tt |
+| Sensor drop after trim less 420 mV, 10 samples | within 2 mV | -1.04 mV | ff_hot, 1.75 kOhm |
+| Sensor drop before trim less 420 mV (reported) | none | -3.1 to 47.5 mV | |
+| Current moved by 100 mV at 10 kHz on VDDH | at most 1 uA | 0.0012 uA | ff_hot |
+| Current moved by a 100 mV, 10 MHz square on VDDL | at most 0.5 uA | 0.0001 uA | ff_hot |
+| Phase margin, TIA loop | at least 55 deg | 76.3 deg | ff_hot, 1.75 kOhm |
+| Phase margin, gate loop | at least 55 deg | 80.3 deg | ss_cold, 1.05 kOhm |
+| Current 20 us after release against held | within 0.5 % | 0.0076 % | ff_hot |
+| Overhead power | at most 2.7 mW | 0.21 mW | tt |
+| Current at code 0 | at most 200 uA | 192.7 uA | tt |
+| Current at code 255 | at least 470 uA | 488.1 uA | tt |
+| Current at code 255, every corner | at least 400 uA | 481.0 uA | ss_cold |
+| Code step 48 to 184 under a 50 us RESET, drop error | within 0.2 mV | -0.054 mV | ss_cold |
+| Model noise against transistors | within 15 % | not built | |
+
+The open items are listed in signoff/pending, and the design failures met on the way in doc/failures.md. doc/design_review.rst keeps the review of the plan with the run that covers each finding.
+
+## Commands
+
+```
+make sim CORNER=ss TEMP=85 VDDH=4.5   # the whole macro on transistors: codes 0 and 255 after power-up
+make check                            # the tests, then signoff run signoff/cobias.toml
+```
+
+`make noise CODE=255 RESET=1` prints the bias-current noise at a code with the loop opened by reset, and `make trim RS=1750 CORNER=ff SEED=7` trims one sensor in one ngspice run and prints the code and the sensor drop before and after. CORNER takes tt, ss, ff, sf, fs or a sign-off corner (tt, ss_cold, ff_hot). Block benches are in benches/blocks and run with `python3 -m cobias.spice DECK --corner tt`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with libngspice, the sky130A PDK under PDK_ROOT, GNU make and Python 3.11 with pytest. The model and the datasheet will add numpy, scipy and matplotlib when they are built. .ci/run installs what is used and runs `make check`.

@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure we met while building the macro, with its cause and the fix. Entries that are still open say so.
+
+## Circuits
+
+**Op-amp gain at ff_hot.** The first op-amp had 77 dB at ff_hot. Impact ionisation in the input pair at 3.5 V of drain-source voltage (about 50 nA of substrate current) loaded the gain node with about 130 nS, and a longer channel did not help. NMOS cascodes biased from VPC now hold the pair drains near 2 V, which gives 104 to 112 dB.
+
+**Pseudo-resistor with its gates on the middle node.** That node floats on about 1e-18 S at ss_cold, so the operating point with gmin at 1e-16 S failed even under reset and fell back to a transient one. Each gate now sits on its own outer terminal.
+
+**DAC unit as one long gate.** A unit of two 13.66 um channels did not track the 2 um reference diode: the full scale moved +9 % at ss and -8.6 % at ff (27 C), and -3.8 % to +6.6 % over 0 to 85 C at tt. The kit's corner threshold shift has a 1/L term, and the long-L bin has another temperature coefficient. Each unit is now 13 series gates of 2 um, which moves +0.7 % at ss and -0.8 % at ff.
+
+**DAC unit area.** The kit's bins end at L = 20.2 um, where a single device has 34 um2 and a sigma of about 1.7 %. The series stack reaches 63 um2 and 1.18 % at tt.
+
+**Wider DAC low bits.** Doubling the stacks of the low bits (twice the width and 26 gates) to shrink the kit's width term made those legs drift 3 to 4 % against the others over the corners, a DNL of 0.9 to 1.3 LSB. Every leg uses the same 13-gate stack again. The width term still leaves 0.16 to 0.20 LSB of systematic DNL at ss_cold and ff_hot.
+
+**Level-shifter coupling from VDDL.** With 6/0.8 um pull-downs a static low output moved 0.88 mV under the VDDL square wave, through the channel charge of the on pull-down whose gate rides VDDL. At 4/0.5 um it moves 0.34 mV, for 1.1 nA of leakage from VDDH at ff_hot.
+
+**Reset-switch well diodes.** The kit's parasitic p-well to deep n-well and deep n-well to substrate diodes, placed at the reset switch, carried 3.4 uA in a transient at 1.1 V of reverse bias while the operating point gave picoamps. The held current then drifted from 410 to 356 uA in 30 us with nothing changing, and which point the operating point found depended on unrelated edits. The diodes are gone; the well is estimated as capacitance on VB.
+
+## Benches and measurements
+
+**Trapezoidal ringing after release.** After RESET fell, the time step collapsed to about 30 ps with a third of the points rejected, because the trapezoidal rule rang on the stiff gate and VB nodes, and 2 us of the power bench took over 10 minutes. Every transient bench now uses Gear integration, and the 40 us of the power bench take about 5 s. The DAC's settling bench met the same false tail (nanoamps into CAC for tens of microseconds).
+
+**gmin set from .control.** An `option gmin=1e-16` command in the control block left the devices at the default 1e-12 S: a forced 1 mV on HOLD drew 2e-15 A through two junctions. gmin is now an `.option` card in every deck that releases the gate.
+
+**Vectors lost between analyses.** A vector made with `let` after an analysis belongs to that analysis's plot, and the next analysis hides it, so the code search compared against a missing vector with only a warning. The search keeps its vectors in the const plot, and the runner treats ngspice's checkvalid warning as an error, as the sign-off command does.
+
+**Tian's formula at low frequency.** The current-injection probe current underflowed near 1e-10 Hz at ss_cold, and the division by it failed. The combination is written multiplied through by that current.
+
+**Noise of fully-on switches.** Besides the reset switch, the on DAC switches (fully-on nfet_g5v0d10v5) have negative channel noise in the kit, which ngspice writes as nan for the device and subtracts from the total. The noise benches sum the per-device terms, leave out those terms by name, and check that the released sum agrees with ngspice's total within 1 %.
+
+**Power-up settling under reset.** With RESET high for 10 us after power-up the current was still 19 to 47 % low: CAC's charge leaves HOLD through the switch into VB, where only the DAC sink can take it, and the rest settles with a time constant of at least 16 RFB CAC (2.9 us). RESET is now held at least 50 us after power-up and after every code change, and the codestep bench holds the shortest pulse to the settled point.
+
+**Released operating point.** With RESET low the gate hangs on the pseudo-resistor, 1.7e15 Ohm at tt and about 1e17 Ohm at ss_cold, and ngspice resolves the current at HOLD only to about 1e-18 A (a forced HOLD at VB returns -4.3e-19 A, and a lone off switch at zero drain-source voltage 1.7e-18 A). The plain released operating point put the gate up to 0.3 mV from VB at tt, 2.3 mV of sensor drop in one trim sample, and at ss_cold it failed every homotopy and fell back to a transient one that left the gate 0.9 V off in the loop bench. Tighter abstol, reltol and vntol, a lower pivtol, KLU and a nodeset on the gate did not help. The trim bench now adds 1.67e11 Ohm (10 s over CAC) from the gate to VB, so its released point is the gate's level 10 s after release, resolved to nanovolts at every corner. The noise and loop benches hold the gate at VB at DC with a 1e30 H inductor, which is open at every frequency they analyse.
