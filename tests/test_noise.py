@@ -36,7 +36,7 @@ def test_noiseless_source_gives_zero(tmp_path):
 
 
 def test_held_sum_leaves_the_switch_out_and_reports_it_apart():
-    names, rows = noiseterms.read_raw(CASES / "held_switch.raw")
+    names, rows = noiseterms.read_raw(CASES / "held_switch_spectrum.txt")
     total, apart, dropped = noiseterms.summed(names, rows, 1e4, ("xh.xdut.xopen.xsw",))
     assert total == pytest.approx(math.sqrt(3 ** 2 + 2 ** 2 + 6 ** 2) * 1e-12)
     assert apart == pytest.approx(2e-12) and dropped == []
@@ -45,29 +45,29 @@ def test_held_sum_leaves_the_switch_out_and_reports_it_apart():
 
 
 def test_a_fully_on_switch_elsewhere_is_left_out_and_named():
-    names, rows = noiseterms.read_raw(CASES / "held_switch.raw")
+    names, rows = noiseterms.read_raw(CASES / "held_switch_spectrum.txt")
     total, apart, dropped = noiseterms.summed(names, rows, 1e4)
     assert total == pytest.approx(math.sqrt(3 ** 2 + 2 ** 2 + 2 ** 2 + 6 ** 2) * 1e-12) and apart == 0
     assert len(dropped) == 1 and dropped[0].endswith("nfet_g5v0d10v5.id")
 
 
 def test_a_term_that_is_not_a_number_on_another_device_fails(tmp_path):
-    text = (CASES / "held_switch.raw").read_text().replace("\t3.0e-12\n\t2.0e-12\n\tnan", "\tnan\n\t2.0e-12\n\tnan")
+    text = (CASES / "held_switch_spectrum.txt").read_text().replace("\t3.0e-12\n\t2.0e-12\n\tnan", "\tnan\n\t2.0e-12\n\tnan")
     (tmp_path / "pmos.raw").write_text(text)
     with pytest.raises(noiseterms.NoiseError, match="pfet_g5v0d10v5.id is nan"):
         noiseterms.summed(*noiseterms.read_raw(tmp_path / "pmos.raw"), 1e4, ("xh.xdut.xopen.xsw",))
     with pytest.raises(noiseterms.NoiseError, match="no noise term belongs"):
-        noiseterms.summed(*noiseterms.read_raw(CASES / "held_switch.raw"), 1e4, ("xh.xdut.xopen.xother",))
+        noiseterms.summed(*noiseterms.read_raw(CASES / "held_switch_spectrum.txt"), 1e4, ("xh.xdut.xopen.xother",))
 
 
 def test_missing_frequency_fails():
     with pytest.raises(noiseterms.NoiseError, match="100 Hz"):
-        noiseterms.summed(*noiseterms.read_raw(CASES / "held_switch.raw"), 100)
+        noiseterms.summed(*noiseterms.read_raw(CASES / "held_switch_spectrum.txt"), 100)
 
 
 def test_released_sum_must_agree_with_the_total(tmp_path):
     # The hand-written spectrum's total is nan, as a negative term would leave it.
-    shutil.copy(CASES / "held_switch.raw", tmp_path / "released.raw")
+    shutil.copy(CASES / "held_switch_spectrum.txt", tmp_path / "released.raw")
     with pytest.raises(noiseterms.NoiseError, match="ngspice's total"):
         noiseterms.released(tmp_path)
 
@@ -75,7 +75,7 @@ def test_released_sum_must_agree_with_the_total(tmp_path):
 def test_garbled_or_missing_raw_fails(tmp_path):
     with pytest.raises(noiseterms.NoiseError, match="missing"):
         noiseterms.read_raw(tmp_path / "held.raw")
-    text = (CASES / "held_switch.raw").read_text()
+    text = (CASES / "held_switch_spectrum.txt").read_text()
     (tmp_path / "cut.raw").write_text(text[: len(text) - 60])
     with pytest.raises(noiseterms.NoiseError, match="cut short"):
         noiseterms.read_raw(tmp_path / "cut.raw")
@@ -90,5 +90,5 @@ def test_garbled_or_missing_raw_fails(tmp_path):
 def test_post_script_fails_without_its_files(tmp_path, capsys):
     assert noiseterms.main([str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith("error:")
-    shutil.copy(CASES / "held_switch.raw", tmp_path / "held.raw")
+    shutil.copy(CASES / "held_switch_spectrum.txt", tmp_path / "held.raw")
     assert noiseterms.main([str(tmp_path), "--held"]) == 1
