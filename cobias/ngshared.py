@@ -71,8 +71,8 @@ class Ngspice:
         found = [line for line in self.lines[start:] if ERROR.search(line)]
         if status or found or self.exited:
             raise SimulationError(f"ngspice failed on '{text}': {found[0] if found else f'status {status}'}")
-        if any("Transient op finished" in line or "gmin stepping failed" in line.lower() and "source" in line.lower()
-               for line in self.lines[start:]):
+        # ngspice falls back to a transient operating point silently, which can leave nodes unsettled.
+        if any("Transient op started" in line for line in self.lines[start:]):
             raise SimulationError(f"'{text}' found no operating point of its own")
 
     def source(self, path):
