@@ -23,7 +23,7 @@ XH vddh vddl rstctl iout isense opout fb gate hold cobias_tester_open code={code
 * ngspice can resolve, and the released operating point fails or lands hundreds of millivolts
 * off. Every junction on HOLD is at zero bias, so the gate's true DC level is VB. This inductor
 * holds it there at DC and is open (above 1e22 Ohm) at every frequency analysed here. The
-* trim bench keeps the plain released operating point.
+* trim bench, which looks for leakage on HOLD, uses a 10 s window resistor instead.
 Lanchor hold xh.xdut.vb 1e30
 
 * The released gate hangs on the pseudo-resistor, so gmin must sit far below its conductance.

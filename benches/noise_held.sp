@@ -16,7 +16,7 @@ XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
 * ngspice can resolve, and the released operating point fails or lands hundreds of millivolts
 * off. Every junction on HOLD is at zero bias, so the gate's true DC level is VB. This inductor
 * holds it there at DC and is open (above 1e22 Ohm) at every frequency analysed here. The
-* trim bench keeps the plain released operating point.
+* trim bench, which looks for leakage on HOLD, uses a 10 s window resistor instead.
 Lanchor xh.xdut.gate xh.xdut.xopen.vb 1e30
 
 * The released gate hangs on the pseudo-resistor, so gmin must sit far below its conductance.
