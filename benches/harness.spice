@@ -2,9 +2,10 @@
 * The tester drives the macro through its pins: TRIM and RESET from VDDL-referred levels with
 * 1 ns edges through 100 Ohm, VREF through 10 Ohm, IREF from a 10 uA source, and the sensor on
 * IOUT with 5 pF of pad and wiring. rstctl (0 or 1) sets RESET, and the code steps from code to
-* code2 at tstep so that one transient can change it.
+* code2 at tstep so that one transient can change it. The pins bench takes IREF away (iref=0) or
+* leaves VREF open (rvref of a teraohm).
 .subckt cobias_pins vddl rstctl vref iref reset trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ params: code=184 code2=184 tstep=1
++ params: code=184 code2=184 tstep=1 iref=10u rvref=10
 .param b7={floor(code/128)-2*floor(code/256)} b6={floor(code/64)-2*floor(code/128)}
 .param b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
@@ -15,8 +16,8 @@
 .param n1={floor(code2/2)-2*floor(code2/4)} n0={code2-2*floor(code2/2)}
 
 VREF vref_source 0 2.0
-RVREF vref_source vref 10
-IIREF 0 iref 10u
+RVREF vref_source vref {rvref}
+IIREF 0 iref {iref}
 
 Vbit7 bit7 0 pwl(0 {b7} {tstep} {b7} {tstep+1n} {n7})
 Vbit6 bit6 0 pwl(0 {b6} {tstep} {b6} {tstep+1n} {n6})
@@ -46,8 +47,9 @@ Breset reset_source 0 V=v(vddl)*v(rstctl)
 Rreset reset_source reset 100
 .ends cobias_pins
 
-.subckt cobias_tester vddh vddl rstctl iout isense params: code=184 code2=184 tstep=1 rs=1400
+.subckt cobias_tester vddh vddl rstctl iout isense params: code=184 code2=184 tstep=1 rs=1400 iref=10u rvref=10
 XPINS vddl rstctl vref iref reset trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cobias_pins code={code} code2={code2} tstep={tstep}
++ iref={iref} rvref={rvref}
 XDUT vddh vddl 0 vref iref reset trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 iout cobias
 .include sensor.spice
 .ends cobias_tester

@@ -19,8 +19,10 @@ XCORE VDDH VSS VREF IOUT VB NBIAS OPOUT FB GATE HOLD cobias_core
 * RESET SWITCH
 * The switch sits in its own p-well over deep n-well with the body on VB, so with HOLD at VB
 * neither of its junctions on HOLD has any bias and nothing leaks onto the gate. The deep n-well
-* is tied to VREF, which is present before either supply, so the well junction never conducts
-* while VDDH ramps. The kit's parasitic well diodes carry microamps in a transient at reverse
+* is tied to VREF. Near the end of a VDDH ramp VB rises to VREF + 0.63 to 0.67 V for about a
+* microsecond and HOLD to VB + 0.85 to 1.01 V (function bench at the three corners), which
+* forward-biases this well junction, the replica's drain and RP's junctions for that time. It
+* clears under RESET. The kit's parasitic well diodes carry microamps in a transient at reverse
 * bias, so the well junctions are estimated as capacitance among the wire loads.
 XSW HOLD RST5 VB VB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; small, to keep charge injection low
 
