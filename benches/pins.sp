@@ -24,21 +24,28 @@ run
 * SENSOR CURRENT WITHOUT A PIN
 * Taken over the millisecond after the ramp ends. During the ramp the gate falls with VB and
 * couples a brief displacement current through the sensor, which is reported apart.
-meas tran open_a_max max v(isense_a) from=11u to=1.011m
-meas tran open_a_min min v(isense_a) from=11u to=1.011m
-meas tran open_b_max max v(isense_b) from=11u to=1.011m
-meas tran open_b_min min v(isense_b) from=11u to=1.011m
-meas tran late_max max v(isense_c) from=11u to=1.05m
-meas tran late_min min v(isense_c) from=11u to=1.05m
-meas tran ramp_a_max max v(isense_a) from=0 to=11u
-meas tran ramp_a_min min v(isense_a) from=0 to=11u
-meas tran ramp_b_max max v(isense_b) from=0 to=11u
-meas tran ramp_b_min min v(isense_b) from=0 to=11u
-let ramp_ua = max(max(ramp_a_max, -ramp_a_min), max(ramp_b_max, -ramp_b_min))*1e6
-let iref_absent_ua = max(open_a_max, -open_a_min)*1e6
-let iref_late_ua = max(late_max, -late_min)*1e6
-let vref_open_ua = max(open_b_max, -open_b_min)*1e6
+set peak_base = 0
+set peak_from = 11u
+set peak_to = 1.011m
+set peak_vector = v(isense_a)
+.include peak.spice
+let iref_absent_ua = peak_value*1e6
+set peak_vector = v(isense_b)
+.include peak.spice
+let vref_open_ua = peak_value*1e6
+set peak_vector = v(isense_c)
+set peak_to = 1.05m
+.include peak.spice
+let iref_late_ua = peak_value*1e6
 let iref_open_ua = max(iref_absent_ua, iref_late_ua)
+set peak_from = 0
+set peak_to = 11u
+set peak_vector = v(isense_a)
+.include peak.spice
+let ramp_ua = peak_value*1e6
+set peak_vector = v(isense_b)
+.include peak.spice
+let ramp_ua = max(ramp_ua, peak_value*1e6)
 
 * OUTPUT STAGE DURING THE RAMP
 meas tran ramp_opout_a max v(xa.xdut.opout) from=0 to=20u

@@ -17,12 +17,12 @@ XH vddh vddl rstctl iout isense cobias_tester code={code} code2={code} rs={rs}
 .control
 run
 meas tran quiet avg v(isense) from=15u to=19.9u
-meas tran highest max v(isense) from=20u to=24u
-meas tran lowest min v(isense) from=20u to=24u
-let di_ua = (highest - quiet)*1e6
-if quiet - lowest > highest - quiet
-  let di_ua = (quiet - lowest)*1e6
-end
+set peak_vector = v(isense)
+set peak_base = quiet
+set peak_from = 20u
+set peak_to = 24u
+.include peak.spice
+let di_ua = peak_value*1e6
 let ibias_ua = quiet*1e6
 print ibias_ua di_ua
 set rails_path = xh.xdut.xopen

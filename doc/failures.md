@@ -18,6 +18,8 @@ Each entry is a failure we met while building the macro, with its cause and the 
 
 **Reset-switch well diodes.** The kit's parasitic p-well to deep n-well and deep n-well to substrate diodes, placed at the reset switch, carried 3.4 uA in a transient at 1.1 V of reverse bias while the operating point gave picoamps. The held current then drifted from 410 to 356 uA in 30 us with nothing changing, and which point the operating point found depended on unrelated edits. The diodes are gone; the well is estimated as capacitance on VB.
 
+**Op-amp without bias.** With IREF open the op-amp lost its bias, its second-stage gate X2 floated, and the output stage drove OPOUT high: a 1 ms transient after power-up gave the sensor 66 uA at tt, drifting, while the operating point said zero. A static pull-up on X2 was ruled out, because it must source about 1.7 uA to follow a 10 us VDDH ramp, and with bias present that current costs span_high through the input offset. A PMOS clamp (XMCL) now holds X2 at VDDH, switched by a detector on the op-amp's own cascode bias (XMD against a stack of three long NMOS gates). The pins bench gives 0.13 to 0.14 uA with IREF open and 0.14 to 0.54 uA with VREF open over the three corners, and the clamp costs 26 uW at tt.
+
 ## Benches and measurements
 
 **Trapezoidal ringing after release.** After RESET fell, the time step collapsed to about 30 ps with a third of the points rejected, because the trapezoidal rule rang on the stiff gate and VB nodes, and 2 us of the power bench took over 10 minutes. Every transient bench now uses Gear integration, and the 40 us of the power bench take about 5 s. The DAC's settling bench met the same false tail (nanoamps into CAC for tens of microseconds).
