@@ -35,15 +35,4 @@ XMCL X2 ON VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 p
 XCC1 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 ; three units of 1.67 pF set unity gain near 6 MHz
 XCC2 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XCC3 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-
-* WIRE LOADS
-Cw_TAIL TAIL VSS 5f ; local, pair sources
-Cw_D1 D1 VSS 2f ; local
-Cw_D2 D2 VSS 2f ; local
-Cw_VPC VPC VSS 5f ; local, cascode gates
-Cw_MIRG MIRG VSS 5f ; local, mirror gates
-Cw_MIRS MIRS VSS 2f ; local
-Cw_X2S X2S VSS 2f ; local
-Cw_X2 X2 VSS 20f ; first-stage output across to the output device and Cc
-Cw_ON ON VSS 3f ; local
 .ends cobias_opamp

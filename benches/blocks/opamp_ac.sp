@@ -14,6 +14,20 @@ XMB4 nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=1
 
 XOPAMP vddh 0 vref inn out nbias cobias_opamp
 
+* WIRE LOADS
+* Estimates for the schematic, which carries none. The extracted op-amp has its own, so a run
+* on the layout sets wire=0.
+.param wire=1
+Cw_TAIL xopamp.tail 0 {5f*wire} ; local, pair sources
+Cw_D1 xopamp.d1 0 {2f*wire}
+Cw_D2 xopamp.d2 0 {2f*wire}
+Cw_VPC xopamp.vpc 0 {5f*wire} ; cascode gates
+Cw_MIRG xopamp.mirg 0 {5f*wire} ; mirror gates
+Cw_MIRS xopamp.mirs 0 {2f*wire}
+Cw_X2S xopamp.x2s 0 {2f*wire}
+Cw_X2 xopamp.x2 0 {20f*wire} ; first-stage output across to the output device and Cc
+Cw_ON xopamp.on 0 {3f*wire}
+
 * LOAD
 * RFB into the source of MCS, whose gate is held here, so S looks like 1/gm of the array
 * carrying the bias current. The gate path through CAC is lumped as its series value.
