@@ -18,6 +18,14 @@ Each entry is a failure we met while building the macro, with its cause and the 
 
 **Reset-switch well diodes.** The kit's parasitic p-well to deep n-well and deep n-well to substrate diodes, placed at the reset switch, carried 3.4 uA in a transient at 1.1 V of reverse bias while the operating point gave picoamps. The held current then drifted from 410 to 356 uA in 30 us with nothing changing, and which point the operating point found depended on unrelated edits. The diodes are gone; the well is estimated as capacitance on VB.
 
+## Layout
+
+**Abutted cascode units.** The four single-finger cascode units of each row were first placed ring on ring, at the generator's cell boundary. Magic's DRC found the high-voltage n-tip implants of neighbouring NMOS units closer than 0.7 um (hvntm.2) and the contact rows of the shared ring sides 0.05 um apart (mcon.2, met1.2). Every unit now has its own ring, 0.8 um from the next, and the PMOS units sit in one n-well painted over the group.
+
+**Pair ring contacted on three sides.** With metal asked for on the top and right sides of the input pair's ring, the generator put contact cuts too close together at the corners (mcon.2) and left a metal1 sliver. Only the top side is contacted now, and a metal1 bar takes it to the VSS strip.
+
+**Metal3 beside the Miller capacitors.** The X2 via landings under the XM5 gates and the ON riser beside the capacitors were 1.0 to 1.3 um from the MIM layer, which keeps 1.34 um from unrelated metal3 (capm.11). The X2 bar moved up and the three risers moved right.
+
 ## Benches and measurements
 
 **Trapezoidal ringing after release.** After RESET fell, the time step collapsed to about 30 ps with a third of the points rejected, because the trapezoidal rule rang on the stiff gate and VB nodes, and 2 us of the power bench took over 10 minutes. Every transient bench now uses Gear integration, and the 40 us of the power bench take about 5 s. The DAC's settling bench met the same false tail (nanoamps into CAC for tens of microseconds).
@@ -33,3 +41,5 @@ Each entry is a failure we met while building the macro, with its cause and the 
 **Power-up settling under reset.** With RESET high for 10 us after power-up the current was still 19 to 47 % low: CAC's charge leaves HOLD through the switch into VB, where only the DAC sink can take it, and the rest settles with a time constant of at least 16 RFB CAC (2.9 us). RESET is now held at least 50 us after power-up and after every code change, and the codestep bench holds the shortest pulse to the settled point.
 
 **Released operating point.** With RESET low the gate hangs on the pseudo-resistor, 1.7e15 Ohm at tt and about 1e17 Ohm at ss_cold, and ngspice resolves the current at HOLD only to about 1e-18 A (a forced HOLD at VB returns -4.3e-19 A, and a lone off switch at zero drain-source voltage 1.7e-18 A). The plain released operating point put the gate up to 0.3 mV from VB at tt, 2.3 mV of sensor drop in one trim sample, and at ss_cold it failed every homotopy and fell back to a transient one that left the gate 0.9 V off in the loop bench. Tighter abstol, reltol and vntol, a lower pivtol, KLU and a nodeset on the gate did not help. The trim bench now adds 1.67e11 Ohm (10 s over CAC) from the gate to VB, so its released point is the gate's level 10 s after release, resolved to nanovolts at every corner. The noise and loop benches hold the gate at VB at DC with a 1e30 H inductor, which is open at every frequency they analyse.
+
+**Schematic runs of the op-amp bench.** The op-amp's check configuration sets wire=0 on its rows, because the extraction brings its own wire loads, and `signoff sim --schematic` applies the rows' values as well. The first schematic figures therefore ran without the estimated loads. Schematic runs of benches/blocks/opamp_ac.sp under `signoff sim` pass `--at wire=1`.
