@@ -4,9 +4,12 @@ CODE ?= 184
 RESET ?= 0
 RS ?= 1400
 
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDDH),--vdd $(VDDH))
 
-.PHONY: sim noise trim test signoff check clean
+.PHONY: sim noise trim test signoff check clean layout extract layout-png
 
 # Whole macro on transistors: power-up and release at codes 0 and 255
 sim:
@@ -25,6 +28,28 @@ signoff:
 	signoff run signoff/cobias.toml
 
 check: test signoff
+
+# Drawn core: the op-amp and the pseudo-resistor first, because the core instances both.
+# Magic goes on after an error in a script, so each script must also leave its GDS behind.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for cell in cobias_opamp cobias_pseudores cobias_core; do \
+	  echo "magic layout/$$cell.tcl"; \
+	  $(MAGIC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1 \
+	    || { tail -n 20 build/layout/$$cell.log; echo "layout/$$cell.tcl failed"; exit 1; }; \
+	  if grep -E "^Error|error:" build/layout/$$cell.log; then echo "layout/$$cell.tcl failed"; exit 1; fi; \
+	  test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
+	@grep -h "^cobias_core:" build/layout/cobias_core.log
+
+# Extracted core, then the noise bench on it
+extract: layout
+	signoff extract signoff/cobias_core.toml cobias_core
+	signoff sim signoff/cobias.toml noise --corner $(CORNER)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

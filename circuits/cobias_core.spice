@@ -28,7 +28,7 @@ XMREP VB VB VREF VREF sky130_fd_pr__pfet_g5v0d10v5 w=125 l=2 nf=5 ad=45 as=45 pd
 
 * TIA
 XOPAMP VDDH VSS VREF S OPOUT NBIAS cobias_opamp
-XRFB FB S VSS sky130_fd_pr__res_high_po w=2.85 l=25.1 ; 3.00 kOhm at tt, wide for low end-resistance spread
+XRFB FB S VSS sky130_fd_pr__res_high_po_2p85 l=25.1 ; 3.00 kOhm at tt with its ends, wide for low end-resistance spread
 
 * COUPLING CAPACITOR
 * 36 units of 1.67 pF give 60 pF. The top plates (c0) are on HOLD, so the bottom-plate
@@ -73,11 +73,4 @@ XCAC36 HOLD FB sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 * GATE BIAS
 XRP HOLD VB VB cobias_pseudores
 
-* WIRE LOADS
-Cw_S S VSS 0.9p ; n-well of MCS, about 14,000 um2 and 500 um of edge at 2 V reverse bias, plus routing
-Cw_FB FB VSS 0.65p ; CAC bottom plates, about 36,000 um2 of met3 over substrate with their edges
-Cw_OPOUT OPOUT VSS 30f ; op-amp output to FB, with the bottom plate of Cc
-Cw_GATE GATE VSS 60f ; gate bus across the MCS array
-Cw_HOLD HOLD VSS 30f ; top-plate strap over CAC to RP and the switch
-Cw_IOUT IOUT VSS 40f ; drain bus of the MCS array
 .ends cobias_core

@@ -7,7 +7,4 @@
 XMA MID A A W sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long and narrow for more than 1e12 Ohm at ff_hot
 XMB MID B B W sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* WIRE LOADS
-* The cell has no VSS pin, so its one internal net is loaded to the well under it.
-Cw_MID MID W 1f ; local, over the well
 .ends cobias_pseudores

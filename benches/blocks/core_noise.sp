@@ -32,6 +32,16 @@ Cpad iout 0 5p
 
 XCORE vddh 0 vref iout vb nbias opout opout hold hold cobias_core
 
+* WIRE LOADS
+* The schematic of the drawn core carries no wire loads, so the estimates are kept here.
+Cw_S xcore.s 0 0.9p ; n-well of MCS and routing
+Cw_FB opout 0 0.65p ; CAC bottom plates over substrate
+Cw_OPOUT opout 0 30f
+Cw_GATE hold 0 60f
+Cw_HOLD hold 0 30f
+Cw_IOUT iout 0 40f
+Cw_MID xcore.xrp.mid vb 1f ; pseudo-resistor middle node, over its well
+
 * .noise needs an input source with an AC value. Its input-referred figure is not used.
 Vnoise_in noise_in 0 dc 0 ac 1
 Rnoise_in noise_in 0 1k noisy=0
@@ -98,7 +108,7 @@ foreach state 1 0
   end
   let rp = "onoise.m.xcore.xrp.xma.msky130_fd_pr__pfet_g5v0d10v5"^2 + "onoise.m.xcore.xrp.xmb.msky130_fd_pr__pfet_g5v0d10v5"^2
   let replica = "onoise.m.xcore.xmrep.msky130_fd_pr__pfet_g5v0d10v5"^2
-  let rfb = onoise_r.xcore.xrfb.rbody^2 + onoise_r.xcore.xrfb.rhead^2
+  let rfb = onoise_r.xcore.xrfb.x0.rbody^2 + onoise_r.xcore.xrfb.x0.rhead^2
   let bench = onoise_rvref^2 + onoise_rrst^2
   foreach part xmb1 xmb2 xmb3 xmb4
     let term = "onoise.m.{$part}.msky130_fd_pr__nfet_g5v0d10v5"

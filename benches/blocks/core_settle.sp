@@ -28,6 +28,16 @@ Cpad iout 0 5p
 
 XCORE vddh 0 vref iout vb nbias opout opout hold hold cobias_core
 
+* WIRE LOADS
+* The schematic of the drawn core carries no wire loads, so the estimates are kept here.
+Cw_S xcore.s 0 0.9p ; n-well of MCS and routing
+Cw_FB opout 0 0.65p ; CAC bottom plates over substrate
+Cw_OPOUT opout 0 30f
+Cw_GATE hold 0 60f
+Cw_HOLD hold 0 30f
+Cw_IOUT iout 0 40f
+Cw_MID xcore.xrp.mid vb 1f ; pseudo-resistor middle node, over its well
+
 .control
 tran 5n 82u 0 50n
 

@@ -15,6 +15,7 @@ Ehold hold_level 0 vb 0 1
 Vstep hold hold_level dc 0 ac 1
 
 XRP hold vb vb cobias_pseudores
+Cw_MID xrp.mid vb 1f ; middle node over the well, which the schematic no longer carries
 
 .control
 op

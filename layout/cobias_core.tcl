@@ -1,0 +1,270 @@
+# Writes build/layout/cobias_core.mag and .gds; run from the project root after the op-amp and
+# pseudo-resistor scripts: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cobias_core.tcl
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+# The box in microns. The kit's generators draw in internal units, so the units go back at once.
+proc microns {} {
+    units microns
+    set values [box values]
+    units default
+    return $values
+}
+
+proc build {} {
+    cd build/layout
+
+    # DEVICE CELLS
+    # The MOS generator takes the width of one finger, so an MCS unit of w = 125 and nf = 5 is
+    # drawn as w = 25. Gate contacts sit on top only, which leaves the bottom free for the well tie.
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
+        w 25 l 2 nf 5 topc 1 botc 0 viagb 100]
+    set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 25.1 viagb 100]
+    set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w 28.7 l 28.7 nx 6 ny 6 bconnect 1 tconnect 1]
+
+    # OP-AMP PINS
+    load cobias_opamp
+    select top cell
+    lassign [microns] - - opamp_width opamp_height
+    foreach name {VDDH VSS INP INN OUT NBIAS} {
+        box 0 0 0 0
+        findlabel $name
+        set opamp_pin($name) [microns]
+        if {[lindex $opamp_pin($name) 3] < $opamp_height - 1.0} {
+            error "cobias_opamp has no pin $name at its top edge"
+        }
+    }
+
+    cellname create cobias_core
+    load cobias_core
+
+    # FLOORPLAN
+    # The op-amp sits at the bottom with its pins facing a channel of four tracks, the source row
+    # above the channel, the pseudo-resistor above the replica, and CAC on top.
+    set pitch 15.74
+    set row_y [expr {$opamp_height + 29.81}]
+    set x0 6.87
+    for {set i 0} {$i < 19} {incr i} {
+        set x($i) [expr {$x0 + $i * $pitch}]
+    }
+    set opamp_x [expr {$x(18) + 6.87 - $opamp_width}]
+    set vss_y [list [expr {$opamp_height + 2.0}] [expr {$opamp_height + 3.5}]]
+    set vref_y [list [expr {$opamp_height + 5.0}] [expr {$opamp_height + 6.5}]]
+    set vddh_y [list [expr {$opamp_height + 8.0}] [expr {$opamp_height + 10.0}]]
+    set s_y [list [expr {$opamp_height + 11.5}] [expr {$opamp_height + 14.0}]]
+    set rp_y [expr {$row_y + 18.12}]
+    set rfb_x [expr {$x(18) + 6.87 + 3.0 + 2.255}]
+    set rfb_y [expr {$opamp_height + 26.3}]
+    set cac_x [expr {$rfb_x + 1.405 - 94.68}]
+    set cac_y [expr {$rp_y + 97.4}]
+
+    place cobias_opamp $opamp_x 0
+
+    # SOURCE ROW
+    # Dummy, 8 MCS, replica, 8 MCS, dummy, each in its own n-well island 2.0 um from the next.
+    # In every unit the source strips (0, 2, 4) go to a metal2 strap in the lower half and the
+    # drain strips (1, 3, 5) to one in the upper half, the five gate pads share a metal1 bar, and
+    # the source strips tie to the well ring.
+    set sources {-5.725 -1.145 3.435}
+    set drains {-3.435 1.145 5.725}
+    for {set i 0} {$i < 19} {incr i} {
+        set ux $x($i)
+        place $unit $ux $row_y
+        rect metal1 [expr {$ux - 5.84}] [expr {$row_y + 12.525}] [expr {$ux + 5.84}] [expr {$row_y + 12.815}]
+        foreach strip $sources {
+            set sx [expr {$ux + $strip}]
+            rect metal1 [expr {$sx - 0.115}] [expr {$row_y - 13.22}] [expr {$sx + 0.115}] [expr {$row_y - 12.68}]
+            rect metal1 [expr {$sx - 0.165}] [expr {$row_y - 12.25}] [expr {$sx + 0.165}] [expr {$row_y - 1.25}]
+            rect via1 [expr {$sx - 0.13}] [expr {$row_y - 12.2}] [expr {$sx + 0.13}] [expr {$row_y - 1.3}]
+        }
+        foreach strip $drains {
+            set dx [expr {$ux + $strip}]
+            rect metal1 [expr {$dx - 0.165}] [expr {$row_y + 0.85}] [expr {$dx + 0.165}] [expr {$row_y + 11.85}]
+            rect via1 [expr {$dx - 0.13}] [expr {$row_y + 0.9}] [expr {$dx + 0.13}] [expr {$row_y + 11.8}]
+        }
+        rect metal2 [expr {$ux - 6.0}] [expr {$row_y - 12.3}] [expr {$ux + 6.0}] [expr {$row_y - 1.2}]
+        rect metal2 [expr {$ux - 6.0}] [expr {$row_y + 0.8}] [expr {$ux + 6.0}] [expr {$row_y + 11.9}]
+    }
+
+    # MCS
+    foreach i {1 2 3 4 5 6 7 8 10 11 12 13 14 15 16 17} {
+        set ux $x($i)
+        rect via2 [expr {$ux - 0.8}] [expr {$row_y - 12.0}] [expr {$ux + 0.8}] [expr {$row_y - 1.5}]
+        rect via2 [expr {$ux - 0.8}] [expr {$row_y + 1.1}] [expr {$ux + 0.8}] [expr {$row_y + 11.6}]
+        if {$i != 8 && $i != 17} {
+            set next [expr {$ux + $pitch}]
+            rect metal2 [expr {$ux + 6.0}] [expr {$row_y - 12.3}] [expr {$next - 6.0}] [expr {$row_y - 1.2}]
+            rect metal2 [expr {$ux + 6.0}] [expr {$row_y + 0.8}] [expr {$next - 6.0}] [expr {$row_y + 11.9}]
+            rect metal1 [expr {$ux + 5.84}] [expr {$row_y + 12.525}] [expr {$next - 5.84}] [expr {$row_y + 12.815}]
+        }
+    }
+    rect metal3 [expr {$x(1) - 6.0}] [expr {$row_y - 12.3}] [expr {$x(17) + 6.0}] [expr {$row_y - 1.2}]
+    rect metal3 [expr {$x(1) - 6.0}] [expr {$row_y + 0.8}] [expr {$x(17) + 6.0}] [expr {$row_y + 11.9}]
+
+    # GATE across the replica
+    rect via1 [expr {$x(8) + 4.6}] [expr {$row_y + 12.54}] [expr {$x(8) + 5.2}] [expr {$row_y + 12.80}]
+    rect via1 [expr {$x(10) - 5.2}] [expr {$row_y + 12.54}] [expr {$x(10) - 4.6}] [expr {$row_y + 12.80}]
+    rect metal2 [expr {$x(8) + 4.5}] [expr {$row_y + 12.525}] [expr {$x(10) - 4.5}] [expr {$row_y + 12.815}]
+
+    # REPLICA
+    # Diode-connected: each drain strip meets the gate bar.
+    foreach strip $drains {
+        set dx [expr {$x(9) + $strip}]
+        rect metal1 [expr {$dx - 0.115}] [expr {$row_y + 12.32}] [expr {$dx + 0.115}] [expr {$row_y + 12.525}]
+    }
+
+    # DUMMIES
+    # Gate, source, drain and well all on VDDH.
+    foreach i {0 18} {
+        set ux $x($i)
+        rect metal2 [expr {$ux - 6.0}] [expr {$row_y - 1.2}] [expr {$ux + 6.0}] [expr {$row_y + 0.8}]
+        foreach strip $drains {
+            set dx [expr {$ux + $strip}]
+            rect metal1 [expr {$dx - 0.115}] [expr {$row_y + 12.32}] [expr {$dx + 0.115}] [expr {$row_y + 12.525}]
+        }
+    }
+
+    # PSEUDO-RESISTOR
+    # Above the replica: B and the well drop straight onto the replica's gate bar (VB), and A
+    # rises to the HOLD bar under CAC.
+    place cobias_pseudores $x(9) $rp_y
+    rect metal1 [expr {$x(9) - 1.0}] [expr {$row_y + 12.815}] [expr {$x(9) + 1.0}] [expr {$rp_y - 1.22}]
+    rect metal1 [expr {$x(9) + 10.175}] [expr {$rp_y - 1.22}] [expr {$x(9) + 10.405}] [expr {$rp_y - 0.68}]
+    set hold_x [expr {$x(9) - 10.2}]
+    rect metal1 [expr {$hold_x - 0.4}] [expr {$rp_y + 0.3}] [expr {$hold_x + 0.4}] [expr {$rp_y + 3.2}]
+    rect metal2 [expr {$hold_x - 0.4}] [expr {$rp_y + 2.4}] [expr {$hold_x + 0.4}] [expr {$rp_y + 4.3}]
+    rect metal3 [expr {$hold_x - 0.4}] [expr {$rp_y + 3.5}] [expr {$hold_x + 0.4}] [expr {$rp_y + 5.6}]
+    rect via1 [expr {$hold_x - 0.3}] [expr {$rp_y + 2.5}] [expr {$hold_x + 0.3}] [expr {$rp_y + 3.1}]
+    rect via2 [expr {$hold_x - 0.3}] [expr {$rp_y + 3.6}] [expr {$hold_x + 0.3}] [expr {$rp_y + 4.2}]
+    rect via3 [expr {$hold_x - 0.35}] [expr {$rp_y + 4.8}] [expr {$hold_x + 0.35}] [expr {$rp_y + 5.5}]
+
+    # CAC
+    # The generator joins the plates within each column only. Each column's top-plate strap
+    # comes down to one met4 HOLD bar under the array, and the bottom plates are joined in met3
+    # across the gaps between columns.
+    place $capacitor $cac_x $cac_y
+    set hold_left [expr {$cac_x - 80.13 - 0.5}]
+    set hold_right [expr {$cac_x - 80.13 + 5 * 31.76 + 0.5}]
+    rect metal4 $hold_left [expr {$rp_y + 4.5}] $hold_right [expr {$rp_y + 6.0}]
+    for {set k 0} {$k < 6} {incr k} {
+        set strap [expr {$cac_x - 80.13 + $k * 31.76}]
+        rect metal4 [expr {$strap - 0.26}] [expr {$rp_y + 5.9}] [expr {$strap + 0.26}] [expr {$cac_y - 90.8}]
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set gap [expr {$cac_x - 64.12 + $k * 31.76}]
+        rect metal3 $gap [expr {$cac_y - 90.3}] [expr {$gap + 1.2}] [expr {$cac_y + 90.3}]
+    }
+
+    # RFB
+    # S at the bottom contact, on the S track. FB at the top contact rises in met3 into the
+    # bottom plate of CAC's last column.
+    place $resistor $rfb_x $rfb_y
+    foreach side {-1 1} {
+        set low [expr {$rfb_y + $side * 12.525}]
+        set high [expr {$rfb_y + $side * 14.57}]
+        if {$side < 0} { lassign [list $high $low] low high }
+        rect via1 [expr {$rfb_x - 1.3}] [expr {$low + 0.12}] [expr {$rfb_x + 1.3}] [expr {$high - 0.12}]
+        rect via2 [expr {$rfb_x - 1.2}] [expr {$low + 0.2}] [expr {$rfb_x + 1.2}] [expr {$high - 0.2}]
+        rect metal2 [expr {$rfb_x - 1.405}] $low [expr {$rfb_x + 1.405}] $high
+    }
+    set fb_low [expr {$rfb_y + 12.525}]
+    rect metal3 [expr {$rfb_x - 1.405}] $fb_low [expr {$rfb_x + 1.405}] [expr {$cac_y - 89.3}]
+
+    # Substrate ring to the VSS track
+    rect metal1 [expr {$rfb_x - 1.965}] [expr {$rfb_y - 16.4}] [expr {$rfb_x + 1.965}] [expr {$rfb_y - 15.08}]
+    rect via1 [expr {$rfb_x - 1.8}] [expr {$rfb_y - 16.3}] [expr {$rfb_x + 1.8}] [expr {$rfb_y - 15.6}]
+    rect metal2 [expr {$rfb_x - 1.965}] [lindex $vss_y 0] [expr {$rfb_x + 1.965}] [expr {$rfb_y - 15.5}]
+
+    # CHANNEL
+    # Four met3 tracks between the op-amp and the row, met2 for everything that runs up or down.
+    foreach {name track} [list VSS $vss_y INP $vref_y VDDH $vddh_y INN $s_y] {
+        lassign $opamp_pin($name) x1 y1 x2 y2
+        set center [expr {$opamp_x + ($x1 + $x2) / 2.0}]
+        lassign $track low high
+        rect metal2 [expr {$opamp_x + $x1}] $y1 [expr {$opamp_x + $x2}] $high
+        rect metal2 [expr {$center - 0.5}] [expr {$opamp_height + 0.5}] [expr {$center + 0.5}] $high
+        rect via2 [expr {$center - 0.35}] [expr {$low + 0.2}] [expr {$center + 0.35}] [expr {$high - 0.2}]
+        set tap($name) $center
+    }
+    foreach name {OUT NBIAS} {
+        lassign $opamp_pin($name) x1 y1 x2 y2
+        set center [expr {$opamp_x + ($x1 + $x2) / 2.0}]
+        rect metal2 [expr {$opamp_x + $x1}] $y1 [expr {$opamp_x + $x2}] [expr {$opamp_height + 1.2}]
+        rect metal2 [expr {$center - 0.5}] [expr {$opamp_height + 0.5}] [expr {$center + 0.5}] [expr {$opamp_height + 1.2}]
+        set tap($name) $center
+    }
+
+    # VSS
+    lassign $vss_y low high
+    rect metal3 [expr {min($tap(VSS), $rfb_x) - 1.0}] $low [expr {$rfb_x + 1.965}] $high
+    rect via2 [expr {$rfb_x - 1.6}] [expr {$low + 0.2}] [expr {$rfb_x + 1.6}] [expr {$high - 0.2}]
+
+    # VREF: replica source down to the op-amp's INP
+    lassign $vref_y low high
+    set drop [expr {$x(9) - 3.0}]
+    rect metal2 [expr {$drop - 1.0}] $low [expr {$drop + 1.0}] [expr {$row_y - 11.0}]
+    rect via2 [expr {$drop - 0.7}] [expr {$low + 0.2}] [expr {$drop + 0.7}] [expr {$high - 0.2}]
+    rect metal3 [expr {min($tap(INP), $drop) - 1.0}] $low [expr {max($tap(INP), $drop) + 1.0}] $high
+
+    # VDDH: both dummies and the op-amp
+    lassign $vddh_y low high
+    foreach i {0 18} {
+        set drop $x($i)
+        rect metal2 [expr {$drop - 1.0}] $low [expr {$drop + 1.0}] [expr {$row_y - 11.0}]
+        rect via2 [expr {$drop - 0.7}] [expr {$low + 0.2}] [expr {$drop + 0.7}] [expr {$high - 0.2}]
+    }
+    rect metal3 [expr {$x(0) - 1.0}] $low [expr {$x(18) + 1.0}] $high
+
+    # S: the source bus, the op-amp's INN and the bottom of RFB
+    lassign $s_y low high
+    rect metal3 [expr {$x(17) - 2.0}] $low [expr {$x(17) + 2.0}] [expr {$row_y - 11.0}]
+    rect metal3 [expr {min($tap(INN), $x(17)) - 1.0}] $low [expr {$rfb_x + 1.405}] $high
+
+    # PORTS
+    pin VDDH metal3 [expr {$x(0) - 1.0}] [lindex $vddh_y 0] [expr {$x(0) + 1.0}] [lindex $vddh_y 1] 1
+    pin VSS metal3 [expr {$rfb_x - 1.0}] [lindex $vss_y 0] [expr {$rfb_x + 1.0}] [lindex $vss_y 1] 2
+    pin VREF metal3 [expr {$x(9) - 4.0}] [lindex $vref_y 0] [expr {$x(9) - 2.0}] [lindex $vref_y 1] 3
+    pin IOUT metal3 [expr {$x(1) - 6.0}] [expr {$row_y + 0.8}] [expr {$x(1) - 4.0}] [expr {$row_y + 11.9}] 4
+    pin VB metal1 [expr {$x(9) - 1.0}] [expr {$row_y + 14.0}] [expr {$x(9) + 1.0}] [expr {$row_y + 15.0}] 5
+    pin NBIAS metal2 [expr {$tap(NBIAS) - 0.5}] [expr {$opamp_height + 0.5}] [expr {$tap(NBIAS) + 0.5}] [expr {$opamp_height + 1.2}] 6
+    pin OPOUT metal2 [expr {$tap(OUT) - 0.5}] [expr {$opamp_height + 0.5}] [expr {$tap(OUT) + 0.5}] [expr {$opamp_height + 1.2}] 7
+    pin FB metal3 [expr {$rfb_x - 1.405}] [expr {$fb_low + 3.0}] [expr {$rfb_x + 1.405}] [expr {$fb_low + 5.0}] 8
+    pin GATE metal1 [expr {$x(8) + 3.0}] [expr {$row_y + 12.525}] [expr {$x(8) + 4.5}] [expr {$row_y + 12.815}] 9
+    pin HOLD metal4 [expr {$hold_x - 1.0}] [expr {$rp_y + 4.5}] [expr {$hold_x + 1.0}] [expr {$rp_y + 6.0}] 10
+
+    # CHECKS
+    select top cell
+    lassign [microns] left bottom right top
+    puts [format "cobias_core: %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] \
+        [expr {($right - $left) * ($top - $bottom)}]]
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "cobias_core: $errors DRC errors in Magic"
+    writeall force
+    gds write cobias_core.gds
+    if {$errors != 0} {
+        error "$errors DRC errors"
+    }
+}
+
+if {[catch build message]} {
+    puts stderr "cobias_core: $message"
+    exit 1
+}
+quit -noprompt

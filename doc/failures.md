@@ -33,3 +33,9 @@ Each entry is a failure we met while building the macro, with its cause and the 
 **Power-up settling under reset.** With RESET high for 10 us after power-up the current was still 19 to 47 % low: CAC's charge leaves HOLD through the switch into VB, where only the DAC sink can take it, and the rest settles with a time constant of at least 16 RFB CAC (2.9 us). RESET is now held at least 50 us after power-up and after every code change, and the codestep bench holds the shortest pulse to the settled point.
 
 **Released operating point.** With RESET low the gate hangs on the pseudo-resistor, 1.7e15 Ohm at tt and about 1e17 Ohm at ss_cold, and ngspice resolves the current at HOLD only to about 1e-18 A (a forced HOLD at VB returns -4.3e-19 A, and a lone off switch at zero drain-source voltage 1.7e-18 A). The plain released operating point put the gate up to 0.3 mV from VB at tt, 2.3 mV of sensor drop in one trim sample, and at ss_cold it failed every homotopy and fell back to a transient one that left the gate 0.9 V off in the loop bench. Tighter abstol, reltol and vntol, a lower pivtol, KLU and a nodeset on the gate did not help. The trim bench now adds 1.67e11 Ohm (10 s over CAC) from the gate to VB, so its released point is the gate's level 10 s after release, resolved to nanovolts at every corner. The noise and loop benches hold the gate at VB at DC with a 1e30 H inductor, which is open at every frequency they analyse.
+
+## Layout
+
+**Feedback resistor in LVS.** Magic extracts the generator's 2.85 um bar as sky130_fd_pr__res_high_po_2p85, and netgen treats it as another device than the schematic's sky130_fd_pr__res_high_po with w = 2.85, so LVS failed on RFB alone. The schematic now names res_high_po_2p85. The kit's combined models define that cell as res_high_po at w = 2.85, so RFB still gives 3002 Ohm at tt (100 uA, `python3 -m cobias.spice` on a lone bar) and the same 2.35 pA/rtHz of noise at 27 C.
+
+**Vias on the generator's diffusion strips.** The MOS generator draws each source and drain as a 0.23 um metal1 strip, narrower than a via1 with its enclosure, and the first source row had 912 via.5a errors in Magic. The strips are widened to 0.33 um under the vias. The diode links of the replica and the dummies also missed the gate bar on the end strips by 0.05 um, so the bar now spans all six strips.
