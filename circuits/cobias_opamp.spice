@@ -21,18 +21,18 @@ XM4C X2 VPC X2S VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21
 XM5 OUT X2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=120 as=132 pd=412 ps=453.2 ; sources up to 560 uA with 0.25 V of saturation voltage
 XM6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=8 ad=12 as=15 pd=44.8 ps=56 ; 8 NBIAS units, 20 uA pull-down
 
+* BIAS DETECTOR AND CLAMP
+* Without IREF the second-stage gate floats and the output stage can drive OPOUT high. XMD mirrors
+* the cascode bias into ON, so ON sits at VDDH only while bias current flows. Otherwise the weak
+* stack pulls ON down and XMCL holds X2 at VDDH. With bias present XMCL is off and adds leakage only.
+XMD ON VPC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=2.4 as=4.8 pd=10.4 ps=20.8 ; eight XMBC units, 20 uA against the stack's 3 to 5 uA
+XMDP1 ON VDDH DS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 ; three long gates, at most 5 uA at 5.5 V
+XMDP2 DS1 VDDH DS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMDP3 DS2 VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMCL X2 ON VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; long, to keep its leakage into X2 at picoamps
+
 * COMPENSATION
 XCC1 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 ; three units of 1.67 pF set unity gain near 6 MHz
 XCC2 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XCC3 X2 OUT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-
-* WIRE LOADS
-Cw_TAIL TAIL VSS 5f ; local, pair sources
-Cw_D1 D1 VSS 2f ; local
-Cw_D2 D2 VSS 2f ; local
-Cw_VPC VPC VSS 5f ; local, cascode gates
-Cw_MIRG MIRG VSS 5f ; local, mirror gates
-Cw_MIRS MIRS VSS 2f ; local
-Cw_X2S X2S VSS 2f ; local
-Cw_X2 X2 VSS 20f ; first-stage output across to the output device and Cc
 .ends cobias_opamp

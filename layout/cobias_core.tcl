@@ -54,22 +54,23 @@ proc build {} {
     load cobias_core
 
     # FLOORPLAN
-    # The op-amp sits at the bottom with its pins facing a channel of four tracks, the source row
+    # The op-amp sits at the bottom with its pins facing a channel of five tracks, the source row
     # above the channel, the pseudo-resistor above the replica, and CAC on top.
     set pitch 15.74
-    set row_y [expr {$opamp_height + 29.81}]
+    set row_y [expr {$opamp_height + 32.81}]
     set x0 6.87
     for {set i 0} {$i < 19} {incr i} {
         set x($i) [expr {$x0 + $i * $pitch}]
     }
     set opamp_x [expr {$x(18) + 6.87 - $opamp_width}]
-    set vss_y [list [expr {$opamp_height + 2.0}] [expr {$opamp_height + 3.5}]]
-    set vref_y [list [expr {$opamp_height + 5.0}] [expr {$opamp_height + 6.5}]]
-    set vddh_y [list [expr {$opamp_height + 8.0}] [expr {$opamp_height + 10.0}]]
-    set s_y [list [expr {$opamp_height + 11.5}] [expr {$opamp_height + 14.0}]]
+    set fb_y [list [expr {$opamp_height + 2.0}] [expr {$opamp_height + 4.0}]]
+    set vss_y [list [expr {$opamp_height + 5.0}] [expr {$opamp_height + 6.5}]]
+    set vref_y [list [expr {$opamp_height + 8.0}] [expr {$opamp_height + 9.5}]]
+    set vddh_y [list [expr {$opamp_height + 11.0}] [expr {$opamp_height + 13.0}]]
+    set s_y [list [expr {$opamp_height + 14.5}] [expr {$opamp_height + 17.0}]]
     set rp_y [expr {$row_y + 18.12}]
     set rfb_x [expr {$x(18) + 6.87 + 3.0 + 2.255}]
-    set rfb_y [expr {$opamp_height + 26.3}]
+    set rfb_y [expr {$opamp_height + 29.3}]
     set cac_x [expr {$rfb_x + 1.405 - 94.68}]
     set cac_y [expr {$rp_y + 97.4}]
 
@@ -172,7 +173,7 @@ proc build {} {
 
     # RFB
     # S at the bottom contact, on the S track. FB at the top contact rises in met3 into the
-    # bottom plate of CAC's last column.
+    # bottom plate of CAC's last column, and falls in met2 beside the bar to the FB track.
     place $resistor $rfb_x $rfb_y
     foreach side {-1 1} {
         set low [expr {$rfb_y + $side * 12.525}]
@@ -183,7 +184,11 @@ proc build {} {
         rect metal2 [expr {$rfb_x - 1.405}] $low [expr {$rfb_x + 1.405}] $high
     }
     set fb_low [expr {$rfb_y + 12.525}]
+    set fb_high [expr {$rfb_y + 14.57}]
     rect metal3 [expr {$rfb_x - 1.405}] $fb_low [expr {$rfb_x + 1.405}] [expr {$cac_y - 89.3}]
+    rect metal2 [expr {$rfb_x + 1.405}] $fb_low [expr {$rfb_x + 5.0}] $fb_high
+    rect metal2 [expr {$rfb_x + 3.0}] [lindex $fb_y 0] [expr {$rfb_x + 5.0}] $fb_high
+    rect via2 [expr {$rfb_x + 3.2}] [expr {[lindex $fb_y 0] + 0.2}] [expr {$rfb_x + 4.8}] [expr {[lindex $fb_y 1] - 0.2}]
 
     # Substrate ring to the VSS track
     rect metal1 [expr {$rfb_x - 1.965}] [expr {$rfb_y - 16.4}] [expr {$rfb_x + 1.965}] [expr {$rfb_y - 15.08}]
@@ -191,7 +196,7 @@ proc build {} {
     rect metal2 [expr {$rfb_x - 1.965}] [lindex $vss_y 0] [expr {$rfb_x + 1.965}] [expr {$rfb_y - 15.5}]
 
     # CHANNEL
-    # Four met3 tracks between the op-amp and the row, met2 for everything that runs up or down.
+    # Five met3 tracks between the op-amp and the row, met2 for everything that runs up or down.
     foreach {name track} [list VSS $vss_y INP $vref_y VDDH $vddh_y INN $s_y] {
         lassign $opamp_pin($name) x1 y1 x2 y2
         set center [expr {$opamp_x + ($x1 + $x2) / 2.0}]
@@ -203,11 +208,14 @@ proc build {} {
     }
     foreach name {OUT NBIAS} {
         lassign $opamp_pin($name) x1 y1 x2 y2
-        set center [expr {$opamp_x + ($x1 + $x2) / 2.0}]
         rect metal2 [expr {$opamp_x + $x1}] $y1 [expr {$opamp_x + $x2}] [expr {$opamp_height + 1.2}]
-        rect metal2 [expr {$center - 0.5}] [expr {$opamp_height + 0.5}] [expr {$center + 0.5}] [expr {$opamp_height + 1.2}]
-        set tap($name) $center
+        set stub($name) [list [expr {$opamp_x + $x1}] [expr {$opamp_x + $x2}]]
     }
+
+    # FB: from RFB back to the op-amp's OUT, so that the two ports that the macro joins lie side by side
+    lassign $fb_y low high
+    set fb_left [expr {[lindex $stub(OUT) 1] + 1.0}]
+    rect metal3 $fb_left $low [expr {$rfb_x + 5.0}] $high
 
     # VSS
     lassign $vss_y low high
@@ -241,9 +249,9 @@ proc build {} {
     pin VREF metal3 [expr {$x(9) - 4.0}] [lindex $vref_y 0] [expr {$x(9) - 2.0}] [lindex $vref_y 1] 3
     pin IOUT metal3 [expr {$x(1) - 6.0}] [expr {$row_y + 0.8}] [expr {$x(1) - 4.0}] [expr {$row_y + 11.9}] 4
     pin VB metal1 [expr {$x(9) - 1.0}] [expr {$row_y + 14.0}] [expr {$x(9) + 1.0}] [expr {$row_y + 15.0}] 5
-    pin NBIAS metal2 [expr {$tap(NBIAS) - 0.5}] [expr {$opamp_height + 0.5}] [expr {$tap(NBIAS) + 0.5}] [expr {$opamp_height + 1.2}] 6
-    pin OPOUT metal2 [expr {$tap(OUT) - 0.5}] [expr {$opamp_height + 0.5}] [expr {$tap(OUT) + 0.5}] [expr {$opamp_height + 1.2}] 7
-    pin FB metal3 [expr {$rfb_x - 1.405}] [expr {$fb_low + 3.0}] [expr {$rfb_x + 1.405}] [expr {$fb_low + 5.0}] 8
+    pin NBIAS metal2 [lindex $stub(NBIAS) 0] $opamp_height [lindex $stub(NBIAS) 1] [expr {$opamp_height + 1.2}] 6
+    pin OPOUT metal2 [lindex $stub(OUT) 0] $opamp_height [lindex $stub(OUT) 1] [expr {$opamp_height + 1.2}] 7
+    pin FB metal3 $fb_left [lindex $fb_y 0] [expr {$fb_left + 3.0}] [lindex $fb_y 1] 8
     pin GATE metal1 [expr {$x(8) + 3.0}] [expr {$row_y + 12.525}] [expr {$x(8) + 4.5}] [expr {$row_y + 12.815}] 9
     pin HOLD metal4 [expr {$hold_x - 1.0}] [expr {$rp_y + 4.5}] [expr {$hold_x + 1.0}] [expr {$rp_y + 6.0}] 10
 

@@ -36,7 +36,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(str(PNG), 900, 1100)
+    view.save_image(str(PNG), 900, 900)
     print(f"wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size} bytes")
     return 0
 

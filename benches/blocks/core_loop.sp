@@ -35,7 +35,8 @@ Cpad iout 0 5p
 XCORE vddh 0 vref iout vb nbias opout fb gate hold cobias_core
 
 * WIRE LOADS
-* The schematic of the drawn core carries no wire loads, so the estimates are kept here.
+* The schematics of the drawn core, op-amp and pseudo-resistor carry no wire loads, so the
+* estimates are kept here.
 Cw_S xcore.s 0 0.9p ; n-well of MCS and routing
 Cw_FB fb 0 0.65p ; CAC bottom plates over substrate
 Cw_OPOUT opout 0 30f
@@ -43,6 +44,15 @@ Cw_GATE gate 0 60f
 Cw_HOLD hold 0 30f
 Cw_IOUT iout 0 40f
 Cw_MID xcore.xrp.mid vb 1f ; pseudo-resistor middle node, over its well
+Cw_TAIL xcore.xopamp.tail 0 5f
+Cw_D1 xcore.xopamp.d1 0 2f
+Cw_D2 xcore.xopamp.d2 0 2f
+Cw_VPC xcore.xopamp.vpc 0 5f
+Cw_MIRG xcore.xopamp.mirg 0 5f
+Cw_MIRS xcore.xopamp.mirs 0 2f
+Cw_X2S xcore.xopamp.x2s 0 2f
+Cw_X2 xcore.xopamp.x2 0 20f
+Cw_ON xcore.xopamp.on 0 3f
 
 * LOOP BREAKS
 * Each break is a series source from the driving side to the loaded side, with a current source

@@ -33,7 +33,8 @@ Cpad iout 0 5p
 XCORE vddh 0 vref iout vb nbias opout opout hold hold cobias_core
 
 * WIRE LOADS
-* The schematic of the drawn core carries no wire loads, so the estimates are kept here.
+* The schematics of the drawn core, op-amp and pseudo-resistor carry no wire loads, so the
+* estimates are kept here.
 Cw_S xcore.s 0 0.9p ; n-well of MCS and routing
 Cw_FB opout 0 0.65p ; CAC bottom plates over substrate
 Cw_OPOUT opout 0 30f
@@ -41,6 +42,15 @@ Cw_GATE hold 0 60f
 Cw_HOLD hold 0 30f
 Cw_IOUT iout 0 40f
 Cw_MID xcore.xrp.mid vb 1f ; pseudo-resistor middle node, over its well
+Cw_TAIL xcore.xopamp.tail 0 5f
+Cw_D1 xcore.xopamp.d1 0 2f
+Cw_D2 xcore.xopamp.d2 0 2f
+Cw_VPC xcore.xopamp.vpc 0 5f
+Cw_MIRG xcore.xopamp.mirg 0 5f
+Cw_MIRS xcore.xopamp.mirs 0 2f
+Cw_X2S xcore.xopamp.x2s 0 2f
+Cw_X2 xcore.xopamp.x2 0 20f
+Cw_ON xcore.xopamp.on 0 3f
 
 * .noise needs an input source with an AC value. Its input-referred figure is not used.
 Vnoise_in noise_in 0 dc 0 ac 1
@@ -98,11 +108,11 @@ foreach state 1 0
     let mcs = mcs + term^2
   end
   let opamp = 0*onoise_spectrum
-  foreach part xm1 xm2 xm1c xm2c xmt xm6 xmnb
+  foreach part xm1 xm2 xm1c xm2c xmt xm6 xmnb xmdp1 xmdp2 xmdp3
     let term = "onoise.m.xcore.xopamp.{$part}.msky130_fd_pr__nfet_g5v0d10v5"
     let opamp = opamp + term^2
   end
-  foreach part xm3 xm4 xm3c xm4c xm5 xmbc
+  foreach part xm3 xm4 xm3c xm4c xm5 xmbc xmd xmcl
     let term = "onoise.m.xcore.xopamp.{$part}.msky130_fd_pr__pfet_g5v0d10v5"
     let opamp = opamp + term^2
   end
