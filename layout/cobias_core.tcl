@@ -27,6 +27,7 @@ proc microns {} {
 
 proc build {} {
     cd build/layout
+    cellname rename (UNNAMED) cobias_core
 
     # DEVICE CELLS
     # The MOS generator takes the width of one finger, so an MCS unit of w = 125 and nf = 5 is
@@ -50,7 +51,6 @@ proc build {} {
         }
     }
 
-    cellname create cobias_core
     load cobias_core
 
     # FLOORPLAN
@@ -81,6 +81,7 @@ proc build {} {
     # In every unit the source strips (0, 2, 4) go to a metal2 strap in the lower half and the
     # drain strips (1, 3, 5) to one in the upper half, the five gate pads share a metal1 bar, and
     # the source strips tie to the well ring.
+    # Strip and pad positions are those the generator draws for this unit, about its origin.
     set sources {-5.725 -1.145 3.435}
     set drains {-3.435 1.145 5.725}
     for {set i 0} {$i < 19} {incr i} {

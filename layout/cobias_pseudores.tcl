@@ -12,39 +12,45 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-file mkdir build/layout
-cd build/layout
+proc build {} {
+    file mkdir build/layout
+    cd build/layout
+    cellname rename (UNNAMED) cobias_pseudores
 
-# DEVICES
-# Both devices are one two-finger generator call: the fingers share MID as the middle
-# diffusion, the guard ring is the well tap (W), and the gate contacts sit on top only so
-# that the sources can reach their own gate pads.
-set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-    w 1 l 10 nf 2 topc 1 botc 0 viagb 100]
+    # DEVICES
+    # Both devices are one two-finger generator call: the fingers share MID as the middle
+    # diffusion, the guard ring is the well tap (W), and the gate contacts sit on top only so
+    # that each source can reach its own gate pad.
+    set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
+        w 1 l 10 nf 2 topc 1 botc 0 viagb 100]
+    load cobias_pseudores
+    box 0 0 0 0
+    getcell $pair child 0 0 parent 0 0
 
-cellname create cobias_pseudores
-load cobias_pseudores
-box 0 0 0 0
-getcell $pair child 0 0 parent 0 0
+    # GATES ON THEIR OWN SOURCES
+    rect metal1 -10.405 0.26 -10.0 0.755
+    rect metal1 10.0 0.26 10.405 0.755
 
-# GATES ON THEIR OWN SOURCES
-rect metal1 -10.405 0.26 -10.0 0.755
-rect metal1 10.0 0.26 10.405 0.755
+    # PORTS
+    pin A metal1 -10.405 -0.68 -10.175 0.32 1
+    pin B metal1 10.175 -0.68 10.405 0.32 2
+    pin W metal1 -10.935 -1.45 10.935 -1.22 3
 
-# PORTS
-pin A metal1 -10.405 -0.68 -10.175 0.32 1
-pin B metal1 10.175 -0.68 10.405 0.32 2
-pin W metal1 -10.935 -1.45 10.935 -1.22 3
+    # CHECKS
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "cobias_pseudores: $errors DRC errors in Magic"
+    writeall force
+    gds write cobias_pseudores.gds
+    if {$errors != 0} {
+        error "$errors DRC errors"
+    }
+}
 
-select top cell
-drc check
-drc catchup
-set errors [drc list count total]
-puts "cobias_pseudores: [lindex [box values] 2] [lindex [box values] 3] internal units, $errors DRC errors"
-writeall force
-gds write cobias_pseudores.gds
-if {$errors != 0} {
-    puts stderr "cobias_pseudores has $errors DRC errors"
+if {[catch build message]} {
+    puts stderr "cobias_pseudores: $message"
     exit 1
 }
 quit -noprompt

@@ -39,3 +39,5 @@ Each entry is a failure we met while building the macro, with its cause and the 
 **Feedback resistor in LVS.** Magic extracts the generator's 2.85 um bar as sky130_fd_pr__res_high_po_2p85, and netgen treats it as another device than the schematic's sky130_fd_pr__res_high_po with w = 2.85, so LVS failed on RFB alone. The schematic now names res_high_po_2p85. The kit's combined models define that cell as res_high_po at w = 2.85, so RFB still gives 3002 Ohm at tt (100 uA, `python3 -m cobias.spice` on a lone bar) and the same 2.35 pA/rtHz of noise at 27 C.
 
 **Vias on the generator's diffusion strips.** The MOS generator draws each source and drain as a 0.23 um metal1 strip, narrower than a via1 with its enclosure, and the first source row had 912 via.5a errors in Magic. The strips are widened to 0.33 um under the vias. The diode links of the replica and the dummies also missed the gate bar on the end strips by 0.05 um, so the bar now spans all six strips.
+
+**DRC style before the GDS write.** With `drc style drc(full)` set in the script before `gds write`, Magic wrote the core's GDS without the poly-resistor marker (86/20), so RFB extracted as sky130_fd_pr__res_generic_po and LVS failed on it. The core and pseudo-resistor scripts keep Magic's default DRC style, and the full rules run under the sign-off command.
