@@ -17,6 +17,13 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
+# Device cells get fixed names, which keep them apart from the other scripts' cells
+proc device {name generator args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$generator {*}$args]
+    cellname rename $cell cobias_core_$name
+    return cobias_core_$name
+}
+
 # The box in microns. The kit's generators draw in internal units, so the units go back at once.
 proc microns {} {
     units microns
@@ -32,11 +39,9 @@ proc build {} {
     # DEVICE CELLS
     # The MOS generator takes the width of one finger, so an MCS unit of w = 125 and nf = 5 is
     # drawn as w = 25. Gate contacts sit on top only, which leaves the bottom free for the well tie.
-    set unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-        w 25 l 2 nf 5 topc 1 botc 0 viagb 100]
-    set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 25.1 viagb 100]
-    set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w 28.7 l 28.7 nx 6 ny 6 bconnect 1 tconnect 1]
+    set unit [device unit pfet_g5v0d10v5 w 25 l 2 nf 5 topc 1 botc 0 viagb 100]
+    set resistor [device rfb res_high_po_2p85 l 25.1 viagb 100]
+    set capacitor [device cac cap_mim_m3_1 w 28.7 l 28.7 nx 6 ny 6 bconnect 1 tconnect 1]
 
     # OP-AMP PINS
     load cobias_opamp

@@ -23,6 +23,8 @@ proc build {} {
     # that each source can reach its own gate pad.
     set pair [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
         w 1 l 10 nf 2 topc 1 botc 0 viagb 100]
+    cellname rename $pair cobias_pseudores_pair
+    set pair cobias_pseudores_pair
     load cobias_pseudores
     box 0 0 0 0
     getcell $pair child 0 0 parent 0 0
