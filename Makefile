@@ -30,7 +30,8 @@ signoff:
 check: test signoff
 
 # Drawn core: the op-amp and the pseudo-resistor first, because the core instances both.
-# Magic goes on after an error in a script, so each script must also leave its GDS behind.
+# Magic carries on after an error in a script and exits with 0, so each log is searched for
+# errors and each GDS must exist.
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
