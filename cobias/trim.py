@@ -72,7 +72,9 @@ def deck(header, netlist, rs, code):
         f".include {root / 'circuits' / 'cobias.spice'}",
         f".include {root / 'benches' / 'harness.spice'}",
         f".param rs={rs:g} code={code} held=1",
-        ".option gmin=1e-16 method=gear",
+        # The extracted core, finger by finger, needs more than the default 100 Newton iterations for some
+        # mismatch samples at ss_cold, where the operating point otherwise falls back to a transient one.
+        ".option gmin=1e-16 method=gear itl1=500",
         "VDDH vddh 0 {vdd}",
         "VDDL vddl 0 {vddl}",
         f"Vrstctl rstctl 0 pwl(0 {{held}} {RELEASE_S:g} {{held}} {RELEASE_S + 1e-9:g} 0)",

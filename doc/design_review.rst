@@ -78,6 +78,95 @@ says whether that has run.
      - Codestep bench and the project's own row codestep_error (within 0.2 mV of the settled point).
        Run in CI.
 
+Review of the first cut and of the layout plan
+----------------------------------------------
+
+The first cut was then run outside CI at cases that no bench held (the crossings, other sensors and
+seeds, a long released transient, missing pins and both supply orders), and the plan for the layout,
+the missing pins, the sequences and the make targets was read against the circuits and the kit. The
+cases that failed, and how each is now covered:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 10
+     - IREF open: the op-amp loses its bias, its second-stage gate floats and the output stage
+       drives OPOUT high. A 1 ms transient after power-up gave the sensor 66 uA at tt and 330 to
+       360 uA at ff_hot, drifting, while the operating point said zero.
+     - a dead part that looks like a working one
+     - A PMOS clamp holds the second-stage gate at VDDH, switched by a detector on the op-amp's own
+       cascode bias.
+     - Pins bench (IREF open, VREF open, IREF arriving 1.05 ms late), own rows iref_open and
+       vref_open (at most 5 uA in the millisecond after the ramp). Run in CI at every corner.
+   * - 11
+     - A static pull-up as that clamp must source about 1.7 uA to follow a 10 us VDDH ramp, which
+       with bias present is several millivolts of offset and takes 27 to 36 uA off code 255.
+     - span_high fails, or the clamp lags the ramp
+     - The clamp is switched by the bias, so with bias present it adds leakage only.
+     - Rows span_high and full_scale (function bench) and the pins bench, which prints OPOUT during
+       the ramp. Run in CI.
+   * - 12
+     - On the falling edge of RESET, RST5B undershot to -0.57 V for 0.2 ns, forward-biasing MN1's
+       drain and putting 6.03 V gate-source on MP2 at ff_hot.
+     - device rating
+     - LS_FIX
+     - LS_COVER
+   * - 13
+     - A 10 us RESET after power-up or a code change leaves 4 to 25 % of the current error, which CAC
+       then holds. During every VDDH ramp VB rises to VREF + 0.67 V and HOLD to VB + 0.97 V, while a
+       comment said that the well junction never conducts.
+     - wrong current after release, false comment
+     - RESET held at least 50 us. The comment now gives the run's figures (VB up to VREF + 0.63 to
+       0.67 V, HOLD up to VB + 0.85 to 1.01 V over the three corners).
+     - Codestep bench and own row codestep_error, settle bench from 0 V in both supply orders. Run
+       in CI.
+   * - 14
+     - The pseudo-resistor's comment claimed more than 1e12 Ohm at ff_hot, while the released gate
+       relaxes with about 80 s against the loop's 660 pF (about 1.2e11 Ohm).
+     - false comment, leakage budget off by orders of magnitude
+     - The comment gives the pair alone (2.6e12 Ohm at ff_hot) and what HOLD sees in the macro
+       (1.1e11 Ohm at ff_hot, 1.1e14 at tt, 2.9e15 at ss_cold, from an .ac at 1 nHz).
+     - pseudores_r block bench. The leakage drift and the RESET refresh interval wait for the model.
+   * - 15
+     - The extracted core's devices are renumbered, so a deck reading a core device by name fails on
+       the layout.
+     - rows get no figure on the layout
+     - No bench of the macro reads a core device by name; the core's own configuration reads ports
+       only.
+     - Every row of signoff/cobias.toml runs on the extracted core in CI.
+   * - 16
+     - LVS refuses ideal elements, and the core, the op-amp and the pseudo-resistor held estimated
+       wire loads (sixteen once the clamp's node was added).
+     - lvs fails
+     - The drawn blocks' schematics hold no wire loads; the block benches carry them in their decks.
+     - lvs of cobias_core in signoff/cobias_core.toml. Run in CI.
+   * - 17
+     - Magic's MOS generators take the width of one finger, while the schematics give the total with
+       nf. Passing w draws nf times the device.
+     - lvs fails, area five times over
+     - The scripts pass w/nf.
+     - lvs of cobias_core, which compares sizes. Run in CI.
+   * - 18
+     - The generator's 2.85 um poly bar extracts as res_high_po_2p85, which LVS does not match to
+       res_high_po at w = 2.85.
+     - lvs fails
+     - RFB is res_high_po_2p85 in the schematic, the same model at the same width (3.00 kOhm at tt
+       with its ends).
+     - lvs of cobias_core. Run in CI.
+   * - 19
+     - `signoff sim` draws at least two samples and sets passive corners only from a [[corner]]
+       entry, so a one-sample trim and the passive crossings cannot run through it as they are.
+     - a make target and a required crossing cannot run
+     - The crossings have a configuration outside signoff/ with their own corners. make trim keeps
+       its one-sample path.
+     - make crossings, doc/crossings.md (run outside CI).
+
 Released operating point
 ------------------------
 
