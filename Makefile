@@ -4,6 +4,7 @@ CODE ?= 184
 RESET ?= 0
 RS ?= 1400
 
+PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -24,8 +25,12 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/cobias.toml
+# The drawn core on its own, then every row of the macro on its extraction
+signoff: layout
+	@status=0; \
+	signoff run signoff/cobias_core.toml || status=1; \
+	signoff run signoff/cobias.toml || status=1; \
+	exit $$status
 
 check: test signoff
 
