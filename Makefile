@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDDH),--vdd $(VDDH))
 
-.PHONY: sim noise trim test signoff check clean layout extract layout-png
+.PHONY: sim noise trim test signoff check clean layout extract layout-png crossings
 
 # Whole macro on transistors: power-up and release at codes 0 and 255
 sim:
@@ -53,6 +53,10 @@ layout:
 extract: layout
 	signoff extract signoff/cobias_core.toml cobias_core
 	signoff sim signoff/cobias.toml noise --corner $(CORNER)
+
+# The five crossings, outside CI; writes doc/crossings.md
+crossings: layout
+	$(PYTHON) crossings/run.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py

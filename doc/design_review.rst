@@ -115,8 +115,15 @@ cases that failed, and how each is now covered:
      - On the falling edge of RESET, RST5B undershot to -0.57 V for 0.2 ns, forward-biasing MN1's
        drain and putting 6.03 V gate-source on MP2 at ff_hot.
      - device rating
-     - LS_FIX
-     - LS_COVER
+     - NMOS keepers hold the low output while its partner falls, a 90 kOhm resistor feeds the
+       pull-ups, a filter at the pin slows every input edge to about 2.4 ns, and the pull-downs are
+       smaller. The undershoot is now 0.07 to 0.14 V over the corners and crossings. The worst
+       gate-source is 13 to 18 mV over 5.5 V wherever VDDH is 5.5 V, because at that supply a
+       rail-to-rail gate already holds 5.5 V at rest, and three recorded attempts came no closer
+       than 4.5 mV.
+     - Block bench ls_switch (0.1 ns pin edge, the macro's lightest loads), own rows ls_gate_source
+       (unmet at ff_hot, recorded as out of reach and listed as pending) and ls_junction (at most
+       0.3 V). Run in CI.
    * - 13
      - A 10 us RESET after power-up or a code change leaves 4 to 25 % of the current error, which CAC
        then holds. During every VDDH ramp VB rises to VREF + 0.67 V and HOLD to VB + 0.97 V, while a

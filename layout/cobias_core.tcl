@@ -270,7 +270,10 @@ proc build {} {
     drc catchup
     set errors [drc list count total]
     puts "cobias_core: $errors DRC errors in Magic"
-    writeall force
+    # Only the core's own cells are written. Rewriting the op-amp's and pseudo-resistor's cells,
+    # which their scripts wrote moments before, made Magic report out-of-date timestamps whenever
+    # those scripts crossed a second boundary.
+    writeall force cobias_core cobias_core_unit cobias_core_rfb cobias_core_cac
     gds write cobias_core.gds
     if {$errors != 0} {
         error "$errors DRC errors"

@@ -1,5 +1,5 @@
 * cobias_dac settling after code changes with the gate held at VB
-.include ../../circuits/cobias_dac.spice
+.include ../../circuits/cobias.spice
 
 * Gear integration is used because the trapezoidal rule leaves a false current of a few nA in
 * the 60 pF of CAC that decays over tens of microseconds while every node voltage is still.

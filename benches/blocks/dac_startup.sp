@@ -1,5 +1,5 @@
 * cobias_dac start-up from the IREF pin current, before and after VDDH
-.include ../../circuits/cobias_dac.spice
+.include ../../circuits/cobias.spice
 
 * Every node starts at 0 V. Copy A gets VDDH first (the D pins of code 255 rise with it from 0 to
 * 10 us) and its pin current at 20 us. Copy B gets its pin current first and VDDH from 20 to 30 us.

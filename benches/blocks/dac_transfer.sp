@@ -1,5 +1,5 @@
 * cobias_dac transfer into the replica and into OUT forced to 0.6 V and 1.0 V
-.include ../../circuits/cobias_dac.spice
+.include ../../circuits/cobias.spice
 
 * CODE
 * Vcode sets the code, and each D pin follows its bit at the VDDH level through the output

@@ -54,38 +54,58 @@ The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The se
 
 ## Results
 
-Figures from `signoff run signoff/cobias.toml` on 2026-12-22, every block simulated from its schematic (no layout yet), worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). The verdict was SIGNOFF OPEN: the model's row is pending.
+Figures from `make signoff` on 2026-12-22, which ran `signoff run signoff/cobias_core.toml` (SIGNOFF PASS) and then `signoff run signoff/cobias.toml` (SIGNOFF OPEN: the model's row is not built and the level shifter's gate-source row is unmet, both listed in signoff/pending). Worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). In the macro's rows the core is simulated from its extraction and the DAC, the level shifters and the reset switch from their schematics, which the sign-off command reports as "met on the schematic".
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Noise at 10 kHz, 400 uA into 1.4 kOhm | at most 4.5 pA/rtHz | 2.66 pA/rtHz | ff_hot |
-| Noise at 1 kHz (stretch) | at most 5 pA/rtHz | 2.86 pA/rtHz | tt |
-| Held over closed-loop noise at 10 kHz (stretch) | at least 2 | 119 | tt |
-| Sensor drop after trim less 420 mV, 10 samples | within 2 mV | -1.04 mV | ff_hot, 1.75 kOhm |
-| Sensor drop before trim less 420 mV (reported) | none | -3.1 to 47.5 mV | |
-| Current moved by 100 mV at 10 kHz on VDDH | at most 1 uA | 0.0012 uA | ff_hot |
-| Current moved by a 100 mV, 10 MHz square on VDDL | at most 0.5 uA | 0.0001 uA | ff_hot |
-| Phase margin, TIA loop | at least 55 deg | 76.3 deg | ff_hot, 1.75 kOhm |
-| Phase margin, gate loop | at least 55 deg | 80.3 deg | ss_cold, 1.05 kOhm |
-| Current 20 us after release against held | within 0.5 % | 0.0076 % | ff_hot |
-| Overhead power | at most 2.7 mW | 0.21 mW | tt |
-| Current at code 0 | at most 200 uA | 192.7 uA | tt |
-| Current at code 255 | at least 470 uA | 488.1 uA | tt |
-| Current at code 255, every corner | at least 400 uA | 481.0 uA | ss_cold |
-| Code step 48 to 184 under a 50 us RESET, drop error | within 0.2 mV | -0.054 mV | ss_cold |
-| Model noise against transistors | within 15 % | not built | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Noise at 10 kHz, 400 uA into 1.4 kOhm | at most 4.5 pA/rtHz | 2.66 pA/rtHz | ff_hot | extracted core |
+| Noise at 1 kHz (stretch) | at most 5 pA/rtHz | 2.87 pA/rtHz | tt | extracted core |
+| Held over closed-loop noise at 10 kHz (stretch) | at least 2 | 118 | tt | extracted core |
+| Sensor drop after trim less 420 mV, 10 samples | within 2 mV | -1.02 mV | ff_hot, 1.75 kOhm | extracted core |
+| Sensor drop before trim less 420 mV (reported) | none | -2.3 to 48.7 mV | | extracted core |
+| Current moved by 100 mV at 10 kHz on VDDH | at most 1 uA | 0.0015 uA | ff_hot | extracted core |
+| Current moved by a 100 mV, 10 MHz square on VDDL | at most 0.5 uA | below 0.0001 uA | | extracted core |
+| Phase margin, TIA loop | at least 55 deg | 75.8 deg | ff_hot, 1.75 kOhm | extracted core |
+| Phase margin, gate loop | at least 55 deg | 80.1 deg | tt, 1.05 kOhm | extracted core |
+| Current 20 us after release against held | within 0.5 % | 0.0074 % | ff_hot | extracted core |
+| Overhead power | at most 2.7 mW | 0.236 mW | tt | extracted core |
+| Current at code 0 | at most 200 uA | 192.7 uA | tt | extracted core |
+| Current at code 255 | at least 470 uA | 488.1 uA | tt | extracted core |
+| Current at code 255, every corner | at least 400 uA | 481.0 uA | ss_cold | extracted core |
+| Code step 48 to 184 under a 50 us RESET, drop error (own) | within 0.2 mV | -0.079 mV | ss_cold | extracted core |
+| Sensor current with IREF open or late (own) | at most 5 uA | 0.19 uA | ss_cold | extracted core |
+| Sensor current with VREF open (own) | at most 5 uA | 0.37 uA | ff_hot | extracted core |
+| Level shifter, largest gate-source at an edge (own) | at most 5.5 V | 5.515 V, unmet | ff_hot | schematic |
+| Level shifter, largest junction forward bias at an edge (own) | at most 0.3 V | 0.12 V | tt | schematic |
+| MCS against 16 times the replica, 5 samples (own) | -2.0 to 5.5 % | -0.55 to 3.86 % | tt | extracted core |
+| Core area | at most 0.15 mm2 | 0.0955 mm2 | | layout |
+| Model noise against transistors | within 15 % | not built | | |
 
-The open items are listed in signoff/pending, and the design failures met on the way in doc/failures.md. doc/design_review.rst keeps the review of the plan with the run that covers each finding.
+The level shifter's gate-source row is recorded as out of reach: at VDDH = 5.5 V every 5 V device with a rail-to-rail gate already holds 5.5 V at rest, and any charge an edge moves past a rail adds to it (doc/attempts). The crossings, five pairings of transistors, passives, supply and temperature off the locked corners, are in doc/crossings.md. The open items are listed in signoff/pending, and the design failures met on the way in doc/failures.md. doc/design_review.rst keeps the reviews with the run that covers each finding.
+
+## Layout
+
+The core (MCS, the replica, the op-amp, RFB, RP and CAC) is drawn by short Magic scripts in layout/, one a block, that place the kit's device generators at fixed coordinates and draw each wire. The DAC, the level shifters and the reset switch stay schematic. MCS and the replica form one row of 17 units with a dummy at each end and the replica in the centre, each unit in its own n-well island. The op-amp's input pair is common-centroid, and CAC is a 6 x 6 MIM array with its top plates on HOLD.
+
+![cobias_core](doc/layout.png)
+
+The core measures 307.31 x 310.73 um, 95,492 um2 against the 0.15 mm2 budget (`make layout`, Magic's own count). signoff/cobias_core.toml runs DRC, LVS and extraction on it, a mismatch run of the replica against MCS, and the planted fault of the replica's gate left open, which LVS must catch. Every row of signoff/cobias.toml simulates the core from that extraction (capacitance only).
+
+The replica's mismatch against MCS is the main open risk of the layout. In 30 schematic samples at tt its sigma was 1.7 to 1.8 % about a nominal 1.7 %, and one sample fell outside the -2.0 to 5.5 % that the span rows leave. CI runs 5 samples on the extracted core.
 
 ## Commands
 
 ```
 make sim CORNER=ss TEMP=85 VDDH=4.5   # the whole macro on transistors: codes 0 and 255 after power-up
-make check                            # the tests, then signoff run signoff/cobias.toml
+make check                            # the tests, then make signoff (both configurations, on the drawn core)
+make layout                           # build/layout/cobias_core.gds from the Magic scripts
+make extract CORNER=tt                # extract the core, then the noise bench on it
+make crossings                        # the five crossings, outside CI, into doc/crossings.md
+make layout-png                       # doc/layout.png from the GDS, with KLayout
 ```
 
-`make noise CODE=255 RESET=1` prints the bias-current noise at a code with the loop opened by reset, and `make trim RS=1750 CORNER=ff SEED=7` trims one sensor in one ngspice run and prints the code and the sensor drop before and after. CORNER takes tt, ss, ff, sf, fs or a sign-off corner (tt, ss_cold, ff_hot). Block benches are in benches/blocks and run with `python3 -m cobias.spice DECK --corner tt`.
+`make noise CODE=255 RESET=1` prints the bias-current noise at a code with the loop opened by reset, and `make trim RS=1750 CORNER=ff SEED=7` trims one sensor in one ngspice run and prints the code and the sensor drop before and after. CORNER takes tt, ss, ff, sf, fs or a sign-off corner (tt, ss_cold, ff_hot). Block benches are [[bench]] entries of signoff/cobias.toml and run with `signoff sim signoff/cobias.toml ls_switch --corner tt`. The core's block benches read its schematic devices by name and run with `--schematic`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with libngspice, the sky130A PDK under PDK_ROOT, GNU make and Python 3.11 with pytest. The model and the datasheet will add numpy, scipy and matplotlib when they are built. .ci/run installs what is used and runs `make check`.
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with libngspice, the sky130A PDK under PDK_ROOT, Magic and Netgen for the layout, KLayout's Python module ($PYTHON_EXE) for the layout plot, GNU make and Python 3.11 with pytest. The model and the datasheet will add numpy, scipy and matplotlib when they are built. .ci/run installs what is used and runs `make check`.

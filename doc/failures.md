@@ -14,11 +14,15 @@ Each entry is a failure we met while building the macro, with its cause and the 
 
 **Wider DAC low bits.** Doubling the stacks of the low bits (twice the width and 26 gates) to shrink the kit's width term made those legs drift 3 to 4 % against the others over the corners, a DNL of 0.9 to 1.3 LSB. Every leg uses the same 13-gate stack again. The width term still leaves 0.16 to 0.20 LSB of systematic DNL at ss_cold and ff_hot.
 
-**Level-shifter coupling from VDDL.** With 6/0.8 um pull-downs a static low output moved 0.88 mV under the VDDL square wave, through the channel charge of the on pull-down whose gate rides VDDL. At 4/0.5 um it moves 0.34 mV, for 1.1 nA of leakage from VDDH at ff_hot.
+**Level-shifter coupling from VDDL.** With 6/0.8 um pull-downs a static low output moved 0.88 mV under the VDDL square wave, through the channel charge of the on pull-down whose gate rides VDDL. At 4/0.5 um it moves 0.34 mV, for 1.1 nA of leakage from VDDH at ff_hot. The pull-downs are now 1/0.5 um, and a low output moves 0.27 mV at ff_hot (ls_vddl_ripple).
 
 **Reset-switch well diodes.** The kit's parasitic p-well to deep n-well and deep n-well to substrate diodes, placed at the reset switch, carried 3.4 uA in a transient at 1.1 V of reverse bias while the operating point gave picoamps. The held current then drifted from 410 to 356 uA in 30 us with nothing changing, and which point the operating point found depended on unrelated edits. The diodes are gone; the well is estimated as capacitance on VB.
 
 **Op-amp without bias.** With IREF open the op-amp lost its bias, its second-stage gate X2 floated, and the output stage drove OPOUT high: a 1 ms transient after power-up gave the sensor 66 uA at tt, drifting, while the operating point said zero. A static pull-up on X2 was ruled out, because it must source about 1.7 uA to follow a 10 us VDDH ramp, and with bias present that current costs span_high through the input offset. A PMOS clamp (XMCL) now holds X2 at VDDH, switched by a detector on the op-amp's own cascode bias (XMD against a stack of three long NMOS gates). The pins bench gives 0.13 to 0.14 uA with IREF open and 0.14 to 0.54 uA with VREF open over the three corners, and the clamp costs 26 uW at tt.
+
+**Level-shifter undershoot.** On the falling edge of RESET, RST5B undershot to -0.53 to -0.57 V for about 0.2 ns: the falling OUT pulled it down through the cross-coupled gate capacitance while nothing held it, and MN1's gate edge added to it. That forward-biased MN1's drain and put 6.03 V gate-source on MP2 at ff_hot. Three designs were tried (doc/attempts). Make-before-break input inverters lost a race between two inverters by about 1 ns. NMOS keepers cut the undershoot to 0.13 V but left the input edge kicking the high output 66 mV over VDDH. The shifter now has the keepers, a 90 kOhm resistor feeding the pull-ups, an input filter and smaller pull-downs, which leaves 0.07 to 0.14 V of undershoot and a worst gate-source 13 to 18 mV over 5.5 V wherever VDDH is 5.5 V (the corners and crossings). At that supply a rail-to-rail gate already holds 5.5 V at rest, so the row stays open. The latch flips down to VDDL 0.96 to 1.16 V over the corners and crossings, against 0.79 to 0.98 V before.
+
+**Level-shifter cascodes and the operating point.** Cascodes on VDDL between the pull-downs and the outputs brought the gate-source to 5.508 V, but together with the keepers the trim bench's operating point (gmin 1e-16 S) failed at ss_cold, 1.05 kOhm, sample 8, through every homotopy. The node between a pull-down and its cascode is defined only by leakage when both are off. Without either the cascodes or the keepers the same sample converged, so the cascodes went.
 
 ## Benches and measurements
 
@@ -51,3 +55,10 @@ Each entry is a failure we met while building the macro, with its cause and the 
 **Vias on the generator's diffusion strips.** The MOS generator draws each source and drain as a 0.23 um metal1 strip, narrower than a via1 with its enclosure, and the first source row had 912 via.5a errors in Magic. The strips are widened to 0.33 um under the vias. The diode links of the replica and the dummies also missed the gate bar on the end strips by 0.05 um, so the bar now spans all six strips.
 
 **DRC style before the GDS write.** With `drc style drc(full)` set in the script before `gds write`, Magic wrote the core's GDS without the poly-resistor marker (86/20), so RFB extracted as sky130_fd_pr__res_generic_po and LVS failed on it. The core and pseudo-resistor scripts keep Magic's default DRC style, and the full rules run under the sign-off command.
+
+## Sign-off command
+
+**DAC block benches with their own include.** A deck that includes circuits/cobias_dac.spice got the DAC's helper subcircuits (leg and sink) twice under `signoff sim`: the command drops the deck's copy of the cell but keeps its helpers, and supplies them again with the cell. ngspice then failed on the sink's parameters. The DAC benches include circuits/cobias.spice, whose subcircuits are no cells, and take the DAC from the command.
+
+**Magic timestamps.** The core script rewrote every cell in memory, including the op-amp's and pseudo-resistor's cells that their own scripts had written moments before. When those scripts crossed a second boundary, Magic reported writing out-of-date timestamps, which `make layout` takes for an error. The core script now writes only its own cells.
+
