@@ -118,7 +118,7 @@ cases that failed, and how each is now covered:
      - NMOS keepers hold the low output while its partner falls, a 90 kOhm resistor feeds the
        pull-ups, a filter at the pin slows every input edge to about 2.4 ns, and the pull-downs are
        smaller. The undershoot is now 0.07 to 0.14 V over the corners and crossings. The worst
-       gate-source is 13 to 18 mV over 5.5 V wherever VDDH is 5.5 V, because at that supply a
+       gate-source is 13 to 17 mV over 5.5 V wherever VDDH is 5.5 V, because at that supply a
        rail-to-rail gate already holds 5.5 V at rest, and three recorded attempts came no closer
        than 4.5 mV.
      - Block bench ls_switch (0.1 ns pin edge, the macro's lightest loads), own rows ls_gate_source

@@ -5,9 +5,9 @@ The three locked corners put fast transistors with low passives at 5.5 V and 85 
 ones with high passives at 4.5 V and 0 C. The crossings below move one condition at a time
 off those pairings. Each block's shortest benches ran once at each crossing, outside CI, on
 2026-12-22: the macro's benches on the extracted core, the DAC's and the level shifter's on their
-schematics. A figure that has a row of the specification or of our own is judged
-against it where the row holds at the corner the crossing was made from. The passive
-crossings were made from no locked corner, so only rows that hold at every corner judge them.
+schematics. Each run's figures and row verdicts are as `signoff sim` printed them. A missed
+row counts where the row holds at the corner the crossing was made from. The passive
+crossings were made from no locked corner, so only rows that hold at every corner count there.
 
 | Crossing | Conditions |
 |---|---|
@@ -21,260 +21,310 @@ crossings were made from no locked corner, so only rows that hold at every corne
 
 `signoff sim signoff/cobias.toml function --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): imin = 0.00020466, imax = 0.00050998, imin_ua = 204.66, imax_ua = 509.98. No row missed.
+- function ss_cold temp=85.0: imin=0.00020466, imax=0.00050998, imin_ua=204.66, imax_ua=509.98
+- row span_low, missed on the schematic: 204.6585 uA (at most 200) at ss_cold temp=85.0 (not counted: span_low is stated at tt only)
+- row span_high, met on the schematic: 509.9837 uA (at least 470) at ss_cold temp=85.0
+- row full_scale, met on the schematic: 509.9837 uA (at least 400) at ss_cold temp=85.0
 
 `signoff sim signoff/cobias.toml function --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): imin = 0.00020035, imax = 0.00050756, imin_ua = 200.35, imax_ua = 507.56. No row missed.
+- function ff_hot vdd=4.5 vddl=1.62: imin=0.00020035, imax=0.00050756, imin_ua=200.35, imax_ua=507.56
+- row span_low, missed on the schematic: 200.3493 uA (at most 200) at ff_hot vdd=4.5 vddl=1.62 (not counted: span_low is stated at tt only)
+- row span_high, met on the schematic: 507.5612 uA (at least 470) at ff_hot vdd=4.5 vddl=1.62
+- row full_scale, met on the schematic: 507.5612 uA (at least 400) at ff_hot vdd=4.5 vddl=1.62
 
 `signoff sim signoff/cobias.toml function --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): imin = 0.00018739, imax = 0.00047398, imin_ua = 187.39, imax_ua = 473.98. No row missed.
+- function ff_hot temp=0.0: imin=0.00018739, imax=0.00047398, imin_ua=187.39, imax_ua=473.98
+- row span_low, met on the schematic: 187.3906 uA (at most 200) at ff_hot temp=0.0
+- row span_high, met on the schematic: 473.9848 uA (at least 470) at ff_hot temp=0.0
+- row full_scale, met on the schematic: 473.9848 uA (at least 400) at ff_hot temp=0.0
 
 `signoff sim crossings/cobias_crossings.toml function --corner ss_passlow`
 
-- ss_passlow: imin = 0.00019351, imax = 0.00048115, imin_ua = 193.51, imax_ua = 481.15. No row missed.
+- function ss_passlow: imin=0.00019351, imax=0.00048115, imin_ua=193.51, imax_ua=481.15
+- row span_low, met on the schematic: 193.507 uA (at most 200) at ss_passlow
+- row span_high, met on the schematic: 481.1466 uA (at least 470) at ss_passlow
+- row full_scale, met on the schematic: 481.1466 uA (at least 400) at ss_passlow
 
 `signoff sim crossings/cobias_crossings.toml function --corner ff_passhigh`
 
-- ff_passhigh: imin = 0.00020018, imax = 0.00050727, imin_ua = 200.18, imax_ua = 507.27. No row missed.
+- function ff_passhigh: imin=0.00020018, imax=0.00050727, imin_ua=200.18, imax_ua=507.27
+- row span_low, missed on the schematic: 200.1823 uA (at most 200) at ff_passhigh (not counted: span_low is stated at tt only)
+- row span_high, met on the schematic: 507.2719 uA (at least 470) at ff_passhigh
+- row full_scale, met on the schematic: 507.2719 uA (at least 400) at ff_passhigh
 
 
 ## settle
 
 `signoff sim signoff/cobias.toml settle --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): held_a = 0.00035094, held_b = 0.00035082, after_a = 0.00035095, after_b = 0.00035084, gate_a = 0.92298, vb_a = 0.92295, gate_b = 0.92301, vb_b = 0.92297, held_ua_a = 350.94, held_ua_b = 350.82, dgate_mv_a = 0.0275, dgate_mv_b = 0.0391, error_pct = 0.0046162 to 0.0051309. No row missed.
+- settle ss_cold temp=85.0: held_a=0.00035094, held_b=0.00035082, after_a=0.00035095, after_b=0.00035084, gate_a=0.92298, vb_a=0.92295, gate_b=0.92301, vb_b=0.92297, held_ua_a=350.94, held_ua_b=350.82, dgate_mv_a=0.0275, dgate_mv_b=0.0391, error_pct=0.0046447..0.0051879
+- row settle, met on the schematic: 0.00518789 % (at least -0.5, at most 0.5) at ss_cold temp=85.0; 2 values from 0.0046447 to 0.0051879
 
 `signoff sim signoff/cobias.toml settle --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): held_a = 0.00034667, held_b = 0.00034667, after_a = 0.00034669, after_b = 0.00034669, gate_a = 1.0102, vb_a = 1.0102, gate_b = 1.0102, vb_b = 1.0102, held_ua_a = 346.67, held_ua_b = 346.67, dgate_mv_a = 0, dgate_mv_b = 0.001, error_pct = 0.0057691 to 0.005798. No row missed.
+- settle ff_hot vdd=4.5 vddl=1.62: held_a=0.00034667, held_b=0.00034667, after_a=0.00034669, after_b=0.00034669, gate_a=1.0102, vb_a=1.0102, gate_b=1.0102, vb_b=1.0102, held_ua_a=346.67, held_ua_b=346.67, dgate_mv_a=0, dgate_mv_b=0.001, error_pct=0.005798..0.0058268
+- row settle, met on the schematic: 0.005826844 % (at least -0.5, at most 0.5) at ff_hot vdd=4.5 vddl=1.62; 2 values from 0.005798 to 0.0058268
 
 `signoff sim signoff/cobias.toml settle --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): held_a = 0.00032391, held_b = 0.00032391, after_a = 0.00032394, after_b = 0.00032394, gate_a = 0.87984, vb_a = 0.87984, gate_b = 0.87984, vb_b = 0.87984, held_ua_a = 323.91, held_ua_b = 323.91, dgate_mv_a = 0, dgate_mv_b = 0.0001, error_pct = 0.0085208. No row missed.
+- settle ff_hot temp=0.0: held_a=0.00032391, held_b=0.00032391, after_a=0.00032394, after_b=0.00032394, gate_a=0.87984, vb_a=0.87984, gate_b=0.87984, vb_b=0.87984, held_ua_a=323.91, held_ua_b=323.91, dgate_mv_a=0, dgate_mv_b=0.0001, error_pct=0.008459..0.008459
+- row settle, met on the schematic: 0.008459017 % (at least -0.5, at most 0.5) at ff_hot temp=0.0; 2 values from 0.008459 to 0.008459
 
 `signoff sim crossings/cobias_crossings.toml settle --corner ss_passlow`
 
-- ss_passlow: held_a = 0.0003313, held_b = 0.0003313, after_a = 0.00033132, after_b = 0.00033132, gate_a = 0.79273, vb_a = 0.79273, gate_b = 0.79273, vb_b = 0.79273, held_ua_a = 331.3, held_ua_b = 331.3, dgate_mv_a = 0.0001, dgate_mv_b = 0.0001, error_pct = 0.0062783 to 0.0063085. No row missed.
+- settle ss_passlow: held_a=0.0003313, held_b=0.0003313, after_a=0.00033132, after_b=0.00033132, gate_a=0.79273, vb_a=0.79273, gate_b=0.79273, vb_b=0.79273, held_ua_a=331.3, held_ua_b=331.3, dgate_mv_a=0.0001, dgate_mv_b=0.0001, error_pct=0.0062783..0.0062783
+- row settle, met on the schematic: 0.006278298 % (at least -0.5, at most 0.5) at ss_passlow; 2 values from 0.0062783 to 0.0062783
 
 `signoff sim crossings/cobias_crossings.toml settle --corner ff_passhigh`
 
-- ff_passhigh: held_a = 0.00034654, held_b = 0.00034646, after_a = 0.00034656, after_b = 0.00034648, gate_a = 1.0102, vb_a = 1.0102, gate_b = 1.0103, vb_b = 1.0102, held_ua_a = 346.54, held_ua_b = 346.46, dgate_mv_a = 0.011, dgate_mv_b = 0.017, error_pct = 0.0051942 to 0.0055996. No row missed.
+- settle ff_passhigh: held_a=0.00034654, held_b=0.00034646, after_a=0.00034656, after_b=0.00034648, gate_a=1.0102, vb_a=1.0102, gate_b=1.0103, vb_b=1.0102, held_ua_a=346.54, held_ua_b=346.46, dgate_mv_a=0.011, dgate_mv_b=0.017, error_pct=0.0051654..0.0055996
+- row settle, met on the schematic: 0.005599555 % (at least -0.5, at most 0.5) at ff_passhigh; 2 values from 0.0051654 to 0.0055996
 
 
 ## loop
 
 `signoff sim signoff/cobias.toml loop --corner ss_cold --at temp=85 --at rs=1050,1750`
 
-- ss_hot (rs=1050.0 temp=85.0): code = 157, dgate_mv = 0, pm_tia_deg = 79.227, f_tia_hz = 4.3831e+06, crossings_tia = 1, pm_gate_deg = 80.985, f_gate_hz = 3.8232e+06, crossings_gate = 2. No row missed.
-- ss_hot (rs=1750.0 temp=85.0): code = 30, dgate_mv = 0, pm_tia_deg = 77.66, f_tia_hz = 4.4128e+06, crossings_tia = 1, pm_gate_deg = 81.299, f_gate_hz = 3.678e+06, crossings_gate = 2. No row missed.
+- loop ss_cold rs=1050.0 temp=85.0: code=157, dgate_mv=0, pm_tia_deg=79.227, f_tia_hz=4.3831e+06, crossings_tia=1, pm_gate_deg=80.985, f_gate_hz=3.8232e+06, crossings_gate=2
+- loop ss_cold rs=1750.0 temp=85.0: code=30, dgate_mv=0, pm_tia_deg=77.66, f_tia_hz=4.4128e+06, crossings_tia=1, pm_gate_deg=81.299, f_gate_hz=3.678e+06, crossings_gate=2
+- row pm_tia, met on the schematic: 77.6603 deg (at least 55) at ss_cold rs=1750.0 temp=85.0; 2 values from 77.66 to 79.227
+- row pm_gate, met on the schematic: 80.9853 deg (at least 55) at ss_cold rs=1050.0 temp=85.0; 2 values from 80.985 to 81.299
 
 `signoff sim signoff/cobias.toml loop --corner ff_hot --at vdd=4.5 --at vddl=1.62 --at rs=1050,1750`
 
-- ff_low (rs=1050.0 vdd=4.5 vddl=1.62): code = 162, dgate_mv = 0, pm_tia_deg = 77.396, f_tia_hz = 5.5242e+06, crossings_tia = 1, pm_gate_deg = 80.309, f_gate_hz = 4.6406e+06, crossings_gate = 2. No row missed.
-- ff_low (rs=1750.0 vdd=4.5 vddl=1.62): code = 33, dgate_mv = 0, pm_tia_deg = 75.639, f_tia_hz = 5.5462e+06, crossings_tia = 1, pm_gate_deg = 81.311, f_gate_hz = 4.3912e+06, crossings_gate = 2. No row missed.
+- loop ff_hot rs=1050.0 vdd=4.5 vddl=1.62: code=162, dgate_mv=0, pm_tia_deg=77.396, f_tia_hz=5.5242e+06, crossings_tia=1, pm_gate_deg=80.309, f_gate_hz=4.6406e+06, crossings_gate=2
+- loop ff_hot rs=1750.0 vdd=4.5 vddl=1.62: code=33, dgate_mv=0, pm_tia_deg=75.639, f_tia_hz=5.5462e+06, crossings_tia=1, pm_gate_deg=81.311, f_gate_hz=4.3912e+06, crossings_gate=2
+- row pm_tia, met on the schematic: 75.6389 deg (at least 55) at ff_hot rs=1750.0 vdd=4.5 vddl=1.62; 2 values from 75.639 to 77.396
+- row pm_gate, met on the schematic: 80.3089 deg (at least 55) at ff_hot rs=1050.0 vdd=4.5 vddl=1.62; 2 values from 80.309 to 81.311
 
 `signoff sim signoff/cobias.toml loop --corner ff_hot --at temp=0 --at rs=1050,1750`
 
-- ff_cold (rs=1050.0 temp=0.0): code = 185, dgate_mv = 0, pm_tia_deg = 76.57, f_tia_hz = 7.1872e+06, crossings_tia = 1, pm_gate_deg = 79.555, f_gate_hz = 6.1523e+06, crossings_gate = 2. No row missed.
-- ff_cold (rs=1750.0 temp=0.0): code = 47, dgate_mv = 0, pm_tia_deg = 74.702, f_tia_hz = 7.2011e+06, crossings_tia = 1, pm_gate_deg = 80.305, f_gate_hz = 5.8551e+06, crossings_gate = 2. No row missed.
+- loop ff_hot rs=1050.0 temp=0.0: code=185, dgate_mv=0, pm_tia_deg=76.57, f_tia_hz=7.1872e+06, crossings_tia=1, pm_gate_deg=79.555, f_gate_hz=6.1523e+06, crossings_gate=2
+- loop ff_hot rs=1750.0 temp=0.0: code=47, dgate_mv=0, pm_tia_deg=74.702, f_tia_hz=7.2011e+06, crossings_tia=1, pm_gate_deg=80.305, f_gate_hz=5.8551e+06, crossings_gate=2
+- row pm_tia, met on the schematic: 74.7022 deg (at least 55) at ff_hot rs=1750.0 temp=0.0; 2 values from 74.702 to 76.57
+- row pm_gate, met on the schematic: 79.5555 deg (at least 55) at ff_hot rs=1050.0 temp=0.0; 2 values from 79.555 to 80.305
 
 `signoff sim crossings/cobias_crossings.toml loop --corner ss_passlow --at rs=1050,1750`
 
-- ss_passlow (rs=1050.0): code = 177, dgate_mv = 0, pm_tia_deg = 76.16, f_tia_hz = 7.109e+06, crossings_tia = 1, pm_gate_deg = 79.181, f_gate_hz = 6.0565e+06, crossings_gate = 2. No row missed.
-- ss_passlow (rs=1750.0): code = 42, dgate_mv = 0, pm_tia_deg = 74.269, f_tia_hz = 7.1373e+06, crossings_tia = 1, pm_gate_deg = 80.001, f_gate_hz = 5.7748e+06, crossings_gate = 2. No row missed.
+- loop ss_passlow rs=1050.0: code=177, dgate_mv=0, pm_tia_deg=76.16, f_tia_hz=7.109e+06, crossings_tia=1, pm_gate_deg=79.181, f_gate_hz=6.0565e+06, crossings_gate=2
+- loop ss_passlow rs=1750.0: code=42, dgate_mv=0, pm_tia_deg=74.269, f_tia_hz=7.1373e+06, crossings_tia=1, pm_gate_deg=80.001, f_gate_hz=5.7748e+06, crossings_gate=2
+- row pm_tia, met on the schematic: 74.2695 deg (at least 55) at ss_passlow rs=1750.0; 2 values from 74.269 to 76.16
+- row pm_gate, met on the schematic: 79.181 deg (at least 55) at ss_passlow rs=1050.0; 2 values from 79.181 to 80.001
 
 `signoff sim crossings/cobias_crossings.toml loop --corner ff_passhigh --at rs=1050,1750`
 
-- ff_passhigh (rs=1050.0): code = 162, dgate_mv = 0, pm_tia_deg = 79.534, f_tia_hz = 4.4485e+06, crossings_tia = 1, pm_gate_deg = 81.276, f_gate_hz = 3.8976e+06, crossings_gate = 2. No row missed.
-- ff_passhigh (rs=1750.0): code = 33, dgate_mv = 0, pm_tia_deg = 77.969, f_tia_hz = 4.4606e+06, crossings_tia = 1, pm_gate_deg = 81.501, f_gate_hz = 3.7338e+06, crossings_gate = 2. No row missed.
+- loop ff_passhigh rs=1050.0: code=162, dgate_mv=0, pm_tia_deg=79.533, f_tia_hz=4.4492e+06, crossings_tia=1, pm_gate_deg=81.275, f_gate_hz=3.8983e+06, crossings_gate=2
+- loop ff_passhigh rs=1750.0: code=33, dgate_mv=0, pm_tia_deg=77.969, f_tia_hz=4.4606e+06, crossings_tia=1, pm_gate_deg=81.501, f_gate_hz=3.7338e+06, crossings_gate=2
+- row pm_tia, met on the schematic: 77.969 deg (at least 55) at ff_passhigh rs=1750.0; 2 values from 77.969 to 79.533
+- row pm_gate, met on the schematic: 81.2747 deg (at least 55) at ff_passhigh rs=1050.0; 2 values from 81.275 to 81.501
 
 
 ## noise
 
 `signoff sim signoff/cobias.toml noise --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): code = 161, ibias_ua = 400.14, dgate_mv = 0, in_1k_pa = 2.7722, in_10k_pa = 2.3218. No row missed.
+- noise ss_cold temp=85.0: code=161, ibias_ua=400.14, dgate_mv=0, in_1k_pa=2.7722, in_10k_pa=2.3218
+- row noise_10k, met on the schematic: 2.32183 pA/rtHz (at most 4.5) at ss_cold temp=85.0
+- row noise_1k, met on the schematic: 2.77222 pA/rtHz (at most 5) at ss_cold temp=85.0
 
 `signoff sim signoff/cobias.toml noise --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): code = 164, ibias_ua = 399.41, dgate_mv = 0, in_1k_pa = 3.3423, in_10k_pa = 2.6603. No row missed.
+- noise ff_hot vdd=4.5 vddl=1.62: code=164, ibias_ua=399.41, dgate_mv=0, in_1k_pa=3.3423, in_10k_pa=2.6603
+- row noise_10k, met on the schematic: 2.66029 pA/rtHz (at most 4.5) at ff_hot vdd=4.5 vddl=1.62
+- row noise_1k, met on the schematic: 3.34232 pA/rtHz (at most 5) at ff_hot vdd=4.5 vddl=1.62
 
 `signoff sim signoff/cobias.toml noise --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): code = 188, ibias_ua = 399.86, dgate_mv = 0, in_1k_pa = 3.1039, in_10k_pa = 2.403. No row missed.
+- noise ff_hot temp=0.0: code=188, ibias_ua=399.86, dgate_mv=0, in_1k_pa=3.1039, in_10k_pa=2.403
+- row noise_10k, met on the schematic: 2.40297 pA/rtHz (at most 4.5) at ff_hot temp=0.0
+- row noise_1k, met on the schematic: 3.10387 pA/rtHz (at most 5) at ff_hot temp=0.0
 
 `signoff sim crossings/cobias_crossings.toml noise --corner ss_passlow`
 
-- ss_passlow: code = 181, ibias_ua = 399.59, dgate_mv = 0, in_1k_pa = 3.1037, in_10k_pa = 2.4056. No row missed.
+- noise ss_passlow: code=181, ibias_ua=399.59, dgate_mv=0, in_1k_pa=3.1037, in_10k_pa=2.4056
+- row noise_10k, met on the schematic: 2.40563 pA/rtHz (at most 4.5) at ss_passlow
+- row noise_1k, met on the schematic: 3.10367 pA/rtHz (at most 5) at ss_passlow
 
 `signoff sim crossings/cobias_crossings.toml noise --corner ff_passhigh`
 
-- ff_passhigh: code = 164, ibias_ua = 399.41, dgate_mv = 0, in_1k_pa = 2.7659, in_10k_pa = 2.3171. No row missed.
+- noise ff_passhigh: code=164, ibias_ua=399.41, dgate_mv=0, in_1k_pa=2.766, in_10k_pa=2.3171
+- row noise_10k, met on the schematic: 2.3171 pA/rtHz (at most 4.5) at ff_passhigh
+- row noise_1k, met on the schematic: 2.76596 pA/rtHz (at most 5) at ff_passhigh
 
 
 ## dac_transfer
 
 `signoff sim signoff/cobias.toml dac_transfer --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): i_code0_ua = 11.992, i_code48_ua = 15.665, i_code184_ua = 26.079, i_code255_ua = 31.507, err_code0_pct = 4.2789, err_code48_pct = 4.2405, err_code184_pct = 4.2148, err_code255_pct = 4.1828, vb_code0_v = 0.96976, vb_code255_v = 0.88513, fixed_ua = 11.992, bit0_na = 74.274, bit1_na = 150.88, bit2_na = 304.13, bit3_na = 610.64, bit4_na = 1223.6, bit5_na = 2449.6, bit6_na = 4901.3, bit7_na = 9803.9, bit0_err_pct = 1.0531, bit1_err_pct = 2.6397, bit2_err_pct = 3.4448, bit3_err_pct = 3.8497, bit4_err_pct = 4.0516, bit5_err_pct = 4.1504, bit6_err_pct = 4.1951, bit7_err_pct = 4.2083, lsb_na = 76.531, dnl_31_32_lsb = 0.12509, dnl_127_128_lsb = 0.17867 (28 more figures not printed by signoff sim). No row missed.
+- dac_transfer ss_cold temp=85.0: i_code0_ua=11.992, i_code48_ua=15.665, i_code184_ua=26.079, i_code255_ua=31.507, err_code0_pct=4.2789, err_code48_pct=4.2405, err_code184_pct=4.2148, err_code255_pct=4.1828, vb_code0_v=0.96976, vb_code255_v=0.88513, fixed_ua=11.992, bit0_na=74.274, bit1_na=150.88, bit2_na=304.13, bit3_na=610.64, bit4_na=1223.6, bit5_na=2449.6, bit6_na=4901.3, bit7_na=9803.9, bit0_err_pct=1.0531, bit1_err_pct=2.6397, bit2_err_pct=3.4448, bit3_err_pct=3.8497, bit4_err_pct=4.0516, bit5_err_pct=4.1504, bit6_err_pct=4.1951, bit7_err_pct=4.2083, lsb_na=76.531, dnl_31_32_lsb=0.12509, dnl_127_128_lsb=0.17867 and 28 more
 
 `signoff sim signoff/cobias.toml dac_transfer --corner ff_hot --at vdd=4.5`
 
-- ff_low (vdd=4.5): i_code0_ua = 11.892, i_code48_ua = 15.542, i_code184_ua = 25.875, i_code255_ua = 31.276, err_code0_pct = 3.4049, err_code48_pct = 3.422, err_code184_pct = 3.4009, err_code255_pct = 3.4163, vb_code0_v = 1.0566, vb_code255_v = 0.97289, fixed_ua = 11.892, bit0_na = 78.303, bit1_na = 154.26, bit2_na = 306.19, bit3_na = 610.04, bit4_na = 1217.7, bit5_na = 2433, bit6_na = 4863.5, bit7_na = 9723.7, bit0_err_pct = 6.5342, bit1_err_pct = 4.9405, bit2_err_pct = 4.1452, bit3_err_pct = 3.7475, bit4_err_pct = 3.5477, bit5_err_pct = 3.4458, bit6_err_pct = 3.3908, bit7_err_pct = 3.3556, lsb_na = 76.016, dnl_31_32_lsb = -0.12412, dnl_127_128_lsb = -0.19288 (28 more figures not printed by signoff sim). No row missed.
+- dac_transfer ff_hot vdd=4.5: i_code0_ua=11.892, i_code48_ua=15.542, i_code184_ua=25.875, i_code255_ua=31.276, err_code0_pct=3.4049, err_code48_pct=3.422, err_code184_pct=3.4009, err_code255_pct=3.4163, vb_code0_v=1.0566, vb_code255_v=0.97289, fixed_ua=11.892, bit0_na=78.303, bit1_na=154.26, bit2_na=306.19, bit3_na=610.04, bit4_na=1217.7, bit5_na=2433, bit6_na=4863.5, bit7_na=9723.7, bit0_err_pct=6.5342, bit1_err_pct=4.9405, bit2_err_pct=4.1452, bit3_err_pct=3.7475, bit4_err_pct=3.5477, bit5_err_pct=3.4458, bit6_err_pct=3.3908, bit7_err_pct=3.3556, lsb_na=76.016, dnl_31_32_lsb=-0.12412, dnl_127_128_lsb=-0.19288 and 28 more
 
 `signoff sim signoff/cobias.toml dac_transfer --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): i_code0_ua = 11.137, i_code48_ua = 14.557, i_code184_ua = 24.235, i_code255_ua = 29.296, err_code0_pct = -3.1575, err_code48_pct = -3.133, err_code184_pct = -3.1517, err_code255_pct = -3.1299, vb_code0_v = 0.91926, vb_code255_v = 0.84816, fixed_ua = 11.137, bit0_na = 74.072, bit1_na = 145.2, bit2_na = 287.47, bit3_na = 572.02, bit4_na = 1141.1, bit5_na = 2279.2, bit6_na = 4555.4, bit7_na = 9107, bit0_err_pct = 0.77813, bit1_err_pct = -1.2233, bit2_err_pct = -2.22, bit3_err_pct = -2.7178, bit4_err_pct = -2.9672, bit5_err_pct = -3.0935, bit6_err_pct = -3.1599, bit7_err_pct = -3.1992, lsb_na = 71.212, dnl_31_32_lsb = -0.16569, dnl_127_128_lsb = -0.25263 (28 more figures not printed by signoff sim). No row missed.
+- dac_transfer ff_hot temp=0.0: i_code0_ua=11.137, i_code48_ua=14.557, i_code184_ua=24.235, i_code255_ua=29.296, err_code0_pct=-3.1575, err_code48_pct=-3.133, err_code184_pct=-3.1517, err_code255_pct=-3.1299, vb_code0_v=0.91926, vb_code255_v=0.84816, fixed_ua=11.137, bit0_na=74.072, bit1_na=145.2, bit2_na=287.47, bit3_na=572.02, bit4_na=1141.1, bit5_na=2279.2, bit6_na=4555.4, bit7_na=9107, bit0_err_pct=0.77813, bit1_err_pct=-1.2233, bit2_err_pct=-2.22, bit3_err_pct=-2.7178, bit4_err_pct=-2.9672, bit5_err_pct=-3.0935, bit6_err_pct=-3.1599, bit7_err_pct=-3.1992, lsb_na=71.212, dnl_31_32_lsb=-0.16569, dnl_127_128_lsb=-0.25263 and 28 more
 
 `signoff sim crossings/cobias_crossings.toml dac_transfer --corner ss_passlow`
 
-- ss_passlow: i_code0_ua = 11.363, i_code48_ua = 14.842, i_code184_ua = 24.708, i_code255_ua = 29.849, err_code0_pct = -1.1937, err_code48_pct = -1.2388, err_code184_pct = -1.2644, err_code255_pct = -1.3013, vb_code0_v = 0.83261, vb_code255_v = 0.76056, fixed_ua = 11.363, bit0_na = 69.763, bit1_na = 142.34, bit2_na = 287.54, bit3_na = 577.95, bit4_na = 1158.8, bit5_na = 2320.4, bit6_na = 4643.5, bit7_na = 9288.8, bit0_err_pct = -5.0843, bit1_err_pct = -3.1714, bit2_err_pct = -2.1988, bit3_err_pct = -1.7088, bit4_err_pct = -1.4639, bit5_err_pct = -1.3432, bit6_err_pct = -1.2869, bit7_err_pct = -1.2666, lsb_na = 72.495, dnl_31_32_lsb = 0.15986, dnl_127_128_lsb = 0.23271 (28 more figures not printed by signoff sim). No row missed.
+- dac_transfer ss_passlow: i_code0_ua=11.363, i_code48_ua=14.842, i_code184_ua=24.708, i_code255_ua=29.849, err_code0_pct=-1.1937, err_code48_pct=-1.2388, err_code184_pct=-1.2644, err_code255_pct=-1.3013, vb_code0_v=0.83261, vb_code255_v=0.76056, fixed_ua=11.363, bit0_na=69.763, bit1_na=142.34, bit2_na=287.54, bit3_na=577.95, bit4_na=1158.8, bit5_na=2320.4, bit6_na=4643.5, bit7_na=9288.8, bit0_err_pct=-5.0843, bit1_err_pct=-3.1714, bit2_err_pct=-2.1988, bit3_err_pct=-1.7088, bit4_err_pct=-1.4639, bit5_err_pct=-1.3432, bit6_err_pct=-1.2869, bit7_err_pct=-1.2666, lsb_na=72.495, dnl_31_32_lsb=0.15986, dnl_127_128_lsb=0.23271 and 28 more
 
 `signoff sim crossings/cobias_crossings.toml dac_transfer --corner ff_passhigh`
 
-- ff_passhigh: i_code0_ua = 11.892, i_code48_ua = 15.542, i_code184_ua = 25.875, i_code255_ua = 31.276, err_code0_pct = 3.4049, err_code48_pct = 3.4221, err_code184_pct = 3.4014, err_code255_pct = 3.4169, vb_code0_v = 1.0566, vb_code255_v = 0.97289, fixed_ua = 11.892, bit0_na = 78.303, bit1_na = 154.26, bit2_na = 306.19, bit3_na = 610.04, bit4_na = 1217.7, bit5_na = 2433.1, bit6_na = 4863.5, bit7_na = 9723.8, bit0_err_pct = 6.5343, bit1_err_pct = 4.9405, bit2_err_pct = 4.1452, bit3_err_pct = 3.7475, bit4_err_pct = 3.5478, bit5_err_pct = 3.4461, bit6_err_pct = 3.3915, bit7_err_pct = 3.357, lsb_na = 76.017, dnl_31_32_lsb = -0.12406, dnl_127_128_lsb = -0.19178 (28 more figures not printed by signoff sim). No row missed.
+- dac_transfer ff_passhigh: i_code0_ua=11.892, i_code48_ua=15.542, i_code184_ua=25.875, i_code255_ua=31.276, err_code0_pct=3.4049, err_code48_pct=3.4221, err_code184_pct=3.4014, err_code255_pct=3.4169, vb_code0_v=1.0566, vb_code255_v=0.97289, fixed_ua=11.892, bit0_na=78.303, bit1_na=154.26, bit2_na=306.19, bit3_na=610.04, bit4_na=1217.7, bit5_na=2433.1, bit6_na=4863.5, bit7_na=9723.8, bit0_err_pct=6.5343, bit1_err_pct=4.9405, bit2_err_pct=4.1452, bit3_err_pct=3.7475, bit4_err_pct=3.5478, bit5_err_pct=3.4461, bit6_err_pct=3.3915, bit7_err_pct=3.357, lsb_na=76.017, dnl_31_32_lsb=-0.12406, dnl_127_128_lsb=-0.19178 and 28 more
 
 
 ## dac_settle
 
 `signoff sim signoff/cobias.toml dac_settle --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): final = 1.1992e-05 to 3.1507e-05, iref_final = 0.88891, crossing = 9.1641e-06 to 0.00011067, error_at10 = 4.5945e-08 to 9.7601e-07, iref_kick = 0.014109 to 0.026957, settle_us_127_128 = 4.1641, error_10us_ppm_127_128 = 0.14031, iref_kick_mv_127_128 = 14.908, settle_us_128_127 = 4.2078, error_10us_ppm_128_127 = 0.17096, iref_kick_mv_128_127 = 14.744, settle_us_127_255 = 5.01, error_10us_ppm_127_255 = 0.14058, iref_kick_mv_127_255 = 18.687, settle_us_255_0 = 6.2717, error_10us_ppm_255_0 = 0.97601, iref_kick_mv_255_0 = 26.199, settle_us_0_184 = 5.3715, error_10us_ppm_0_184 = 0.045945, iref_kick_mv_0_184 = 26.957, settle_us_184_48 = 5.6694, error_10us_ppm_184_48 = 0.073468, iref_kick_mv_184_48 = 14.109, settle_max_us = 6.2717, error_10us_max_ppm = 0.97601, iref_kick_max_mv = 26.957. No row missed.
+- dac_settle ss_cold temp=85.0: final=1.1992e-05..3.1507e-05, iref_final=0.88891, crossing=9.1641e-06..0.00011067, error_at10=4.5945e-08..9.7601e-07, iref_kick=0.014109..0.026957, settle_us_127_128=4.1641, error_10us_ppm_127_128=0.14031, iref_kick_mv_127_128=14.908, settle_us_128_127=4.2078, error_10us_ppm_128_127=0.17096, iref_kick_mv_128_127=14.744, settle_us_127_255=5.01, error_10us_ppm_127_255=0.14058, iref_kick_mv_127_255=18.687, settle_us_255_0=6.2717, error_10us_ppm_255_0=0.97601, iref_kick_mv_255_0=26.199, settle_us_0_184=5.3715, error_10us_ppm_0_184=0.045945, iref_kick_mv_0_184=26.957, settle_us_184_48=5.6694, error_10us_ppm_184_48=0.073468, iref_kick_mv_184_48=14.109, settle_max_us=6.2717, error_10us_max_ppm=0.97601, iref_kick_max_mv=26.957
 
 `signoff sim signoff/cobias.toml dac_settle --corner ff_hot --at vdd=4.5`
 
-- ff_low (vdd=4.5): final = 1.1891e-05 to 3.1275e-05, iref_final = 0.83276, crossing = 9.1516e-06 to 0.00011067, error_at10 = 9.7669e-08 to 7.7636e-07, iref_kick = 0.014125 to 0.02705, settle_us_127_128 = 4.1516, error_10us_ppm_127_128 = 0.13242, iref_kick_mv_127_128 = 15.016, settle_us_128_127 = 4.1957, error_10us_ppm_128_127 = 0.13439, iref_kick_mv_128_127 = 14.873, settle_us_127_255 = 5.0196, error_10us_ppm_127_255 = 0.097669, iref_kick_mv_127_255 = 18.733, settle_us_255_0 = 6.2692, error_10us_ppm_255_0 = 0.77636, iref_kick_mv_255_0 = 26.258, settle_us_0_184 = 5.3809, error_10us_ppm_0_184 = 0.20783, iref_kick_mv_0_184 = 27.05, settle_us_184_48 = 5.6711, error_10us_ppm_184_48 = 0.18783, iref_kick_mv_184_48 = 14.125, settle_max_us = 6.2692, error_10us_max_ppm = 0.77636, iref_kick_max_mv = 27.05. No row missed.
+- dac_settle ff_hot vdd=4.5: final=1.1891e-05..3.1275e-05, iref_final=0.83276, crossing=9.1516e-06..0.00011067, error_at10=9.7669e-08..7.7636e-07, iref_kick=0.014125..0.02705, settle_us_127_128=4.1516, error_10us_ppm_127_128=0.13242, iref_kick_mv_127_128=15.016, settle_us_128_127=4.1957, error_10us_ppm_128_127=0.13439, iref_kick_mv_128_127=14.873, settle_us_127_255=5.0196, error_10us_ppm_127_255=0.097669, iref_kick_mv_127_255=18.733, settle_us_255_0=6.2692, error_10us_ppm_255_0=0.77636, iref_kick_mv_255_0=26.258, settle_us_0_184=5.3809, error_10us_ppm_0_184=0.20783, iref_kick_mv_0_184=27.05, settle_us_184_48=5.6711, error_10us_ppm_184_48=0.18783, iref_kick_mv_184_48=14.125, settle_max_us=6.2692, error_10us_max_ppm=0.77636, iref_kick_max_mv=27.05
 
 `signoff sim signoff/cobias.toml dac_settle --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): final = 1.1137e-05 to 2.9295e-05, iref_final = 0.91425, crossing = 8.4331e-06 to 0.00010962, error_at10 = 3.3797e-09 to 8.1912e-08, iref_kick = 0.011316 to 0.022199, settle_us_127_128 = 3.4331, error_10us_ppm_127_128 = 0.0033797, iref_kick_mv_127_128 = 12.6, settle_us_128_127 = 3.4671, error_10us_ppm_128_127 = 0.069617, iref_kick_mv_128_127 = 12.473, settle_us_127_255 = 4.0805, error_10us_ppm_127_255 = 0.0038182, iref_kick_mv_127_255 = 15.371, settle_us_255_0 = 5.1001, error_10us_ppm_255_0 = 0.043963, iref_kick_mv_255_0 = 21.013, settle_us_0_184 = 4.3707, error_10us_ppm_0_184 = 0.081912, iref_kick_mv_0_184 = 22.199, settle_us_184_48 = 4.6188, error_10us_ppm_184_48 = 0.079788, iref_kick_mv_184_48 = 11.316, settle_max_us = 5.1001, error_10us_max_ppm = 0.081912, iref_kick_max_mv = 22.199. No row missed.
+- dac_settle ff_hot temp=0.0: final=1.1137e-05..2.9295e-05, iref_final=0.91425, crossing=8.4331e-06..0.00010962, error_at10=3.3797e-09..8.1912e-08, iref_kick=0.011316..0.022199, settle_us_127_128=3.4331, error_10us_ppm_127_128=0.0033797, iref_kick_mv_127_128=12.6, settle_us_128_127=3.4671, error_10us_ppm_128_127=0.069617, iref_kick_mv_128_127=12.473, settle_us_127_255=4.0805, error_10us_ppm_127_255=0.0038182, iref_kick_mv_127_255=15.371, settle_us_255_0=5.1001, error_10us_ppm_255_0=0.043963, iref_kick_mv_255_0=21.013, settle_us_0_184=4.3707, error_10us_ppm_0_184=0.081912, iref_kick_mv_0_184=22.199, settle_us_184_48=4.6188, error_10us_ppm_184_48=0.079788, iref_kick_mv_184_48=11.316, settle_max_us=5.1001, error_10us_max_ppm=0.081912, iref_kick_max_mv=22.199
 
 `signoff sim crossings/cobias_crossings.toml dac_settle --corner ss_passlow`
 
-- ss_passlow: final = 1.1363e-05 to 2.9848e-05, iref_final = 0.9696, crossing = 8.4347e-06 to 0.00010961, error_at10 = 6.7913e-08 to 2.6251e-07, iref_kick = 0.011329 to 0.022109, settle_us_127_128 = 3.4347, error_10us_ppm_127_128 = 0.19075, iref_kick_mv_127_128 = 12.561, settle_us_128_127 = 3.4693, error_10us_ppm_128_127 = 0.19976, iref_kick_mv_128_127 = 12.427, settle_us_127_255 = 4.0603, error_10us_ppm_127_255 = 0.067913, iref_kick_mv_127_255 = 15.32, settle_us_255_0 = 5.0879, error_10us_ppm_255_0 = 0.26251, iref_kick_mv_255_0 = 21.016, settle_us_0_184 = 4.3526, error_10us_ppm_0_184 = 0.18253, iref_kick_mv_0_184 = 22.109, settle_us_184_48 = 4.6068, error_10us_ppm_184_48 = 0.092583, iref_kick_mv_184_48 = 11.329, settle_max_us = 5.0879, error_10us_max_ppm = 0.26251, iref_kick_max_mv = 22.109. No row missed.
+- dac_settle ss_passlow: final=1.1363e-05..2.9848e-05, iref_final=0.9696, crossing=8.4347e-06..0.00010961, error_at10=6.7913e-08..2.6251e-07, iref_kick=0.011329..0.022109, settle_us_127_128=3.4347, error_10us_ppm_127_128=0.19075, iref_kick_mv_127_128=12.561, settle_us_128_127=3.4693, error_10us_ppm_128_127=0.19976, iref_kick_mv_128_127=12.427, settle_us_127_255=4.0603, error_10us_ppm_127_255=0.067913, iref_kick_mv_127_255=15.32, settle_us_255_0=5.0879, error_10us_ppm_255_0=0.26251, iref_kick_mv_255_0=21.016, settle_us_0_184=4.3526, error_10us_ppm_0_184=0.18253, iref_kick_mv_0_184=22.109, settle_us_184_48=4.6068, error_10us_ppm_184_48=0.092583, iref_kick_mv_184_48=11.329, settle_max_us=5.0879, error_10us_max_ppm=0.26251, iref_kick_max_mv=22.109
 
 `signoff sim crossings/cobias_crossings.toml dac_settle --corner ff_passhigh`
 
-- ff_passhigh: final = 1.1891e-05 to 3.1275e-05, iref_final = 0.83276, crossing = 9.1479e-06 to 0.00011067, error_at10 = 3.4785e-08 to 7.855e-07, iref_kick = 0.014133 to 0.027074, settle_us_127_128 = 4.1479, error_10us_ppm_127_128 = 0.087518, iref_kick_mv_127_128 = 14.984, settle_us_128_127 = 4.192, error_10us_ppm_128_127 = 0.18661, iref_kick_mv_128_127 = 14.829, settle_us_127_255 = 5.0218, error_10us_ppm_127_255 = 0.034785, iref_kick_mv_127_255 = 18.75, settle_us_255_0 = 6.2703, error_10us_ppm_255_0 = 0.7855, iref_kick_mv_255_0 = 26.268, settle_us_0_184 = 5.3817, error_10us_ppm_0_184 = 0.051382, iref_kick_mv_0_184 = 27.074, settle_us_184_48 = 5.6725, error_10us_ppm_184_48 = 0.22037, iref_kick_mv_184_48 = 14.133, settle_max_us = 6.2703, error_10us_max_ppm = 0.7855, iref_kick_max_mv = 27.074. No row missed.
+- dac_settle ff_passhigh: final=1.1891e-05..3.1275e-05, iref_final=0.83276, crossing=9.1479e-06..0.00011067, error_at10=3.4785e-08..7.855e-07, iref_kick=0.014133..0.027074, settle_us_127_128=4.1479, error_10us_ppm_127_128=0.087518, iref_kick_mv_127_128=14.984, settle_us_128_127=4.192, error_10us_ppm_128_127=0.18661, iref_kick_mv_128_127=14.829, settle_us_127_255=5.0218, error_10us_ppm_127_255=0.034785, iref_kick_mv_127_255=18.75, settle_us_255_0=6.2703, error_10us_ppm_255_0=0.7855, iref_kick_mv_255_0=26.268, settle_us_0_184=5.3817, error_10us_ppm_0_184=0.051382, iref_kick_mv_0_184=27.074, settle_us_184_48=5.6725, error_10us_ppm_184_48=0.22037, iref_kick_mv_184_48=14.133, settle_max_us=6.2703, error_10us_max_ppm=0.7855, iref_kick_max_mv=27.074
 
 
 ## dac_startup
 
 `signoff sim signoff/cobias.toml dac_startup --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): final_a = 3.1507e-05, final_b = 3.1507e-05, nbias_final_a = 0.88891, nbias_final_b = 0.88891, i_end_a_ua = 31.507, i_end_b_ua = 31.507, a_vs_b_ppm = 0, nbias_end_a_v = 0.88891, nbias_end_b_v = 0.88891, nbias_offset_uv = 4.4409e-09, ready_a = 3.1359e-05, ready_b = 3e-05, nbias_up_a = 2.6812e-05, nbias_up_b = 7.2868e-06, startup_a_us = 10.359, startup_b_us = 0.00011, nbias_rise_a_us = 6.812, nbias_rise_b_us = 7.2868. No row missed.
+- dac_startup ss_cold temp=85.0: final_a=3.1507e-05, final_b=3.1507e-05, nbias_final_a=0.88891, nbias_final_b=0.88891, i_end_a_ua=31.507, i_end_b_ua=31.507, a_vs_b_ppm=0, nbias_end_a_v=0.88891, nbias_end_b_v=0.88891, nbias_offset_uv=4.4409e-09, ready_a=3.1359e-05, ready_b=3e-05, nbias_up_a=2.6812e-05, nbias_up_b=7.2868e-06, startup_a_us=10.359, startup_b_us=0.00011, nbias_rise_a_us=6.812, nbias_rise_b_us=7.2868
 
 `signoff sim signoff/cobias.toml dac_startup --corner ff_hot --at vdd=4.5`
 
-- ff_low (vdd=4.5): final_a = 3.1276e-05, final_b = 3.1276e-05, nbias_final_a = 0.83276, nbias_final_b = 0.83276, i_end_a_ua = 31.276, i_end_b_ua = 31.276, a_vs_b_ppm = 0, nbias_end_a_v = 0.83276, nbias_end_b_v = 0.83276, nbias_offset_uv = 9.1038e-09, ready_a = 3.1192e-05, ready_b = 3e-05, nbias_up_a = 2.6668e-05, nbias_up_b = 7.1428e-06, startup_a_us = 10.192, startup_b_us = 0.00029, nbias_rise_a_us = 6.6683, nbias_rise_b_us = 7.1428. No row missed.
+- dac_startup ff_hot vdd=4.5: final_a=3.1276e-05, final_b=3.1276e-05, nbias_final_a=0.83276, nbias_final_b=0.83276, i_end_a_ua=31.276, i_end_b_ua=31.276, a_vs_b_ppm=0, nbias_end_a_v=0.83276, nbias_end_b_v=0.83276, nbias_offset_uv=9.1038e-09, ready_a=3.1192e-05, ready_b=3e-05, nbias_up_a=2.6668e-05, nbias_up_b=7.1428e-06, startup_a_us=10.192, startup_b_us=0.00029, nbias_rise_a_us=6.6683, nbias_rise_b_us=7.1428
 
 `signoff sim signoff/cobias.toml dac_startup --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): final_a = 2.9296e-05, final_b = 2.9296e-05, nbias_final_a = 0.91425, nbias_final_b = 0.91425, i_end_a_ua = 29.296, i_end_b_ua = 29.296, a_vs_b_ppm = 0, nbias_end_a_v = 0.91425, nbias_end_b_v = 0.91425, nbias_offset_uv = 3.5527e-09, ready_a = 3.0532e-05, ready_b = 3.0001e-05, nbias_up_a = 2.6673e-05, nbias_up_b = 7.0589e-06, startup_a_us = 9.5315, startup_b_us = 0.00065, nbias_rise_a_us = 6.6731, nbias_rise_b_us = 7.0589. No row missed.
+- dac_startup ff_hot temp=0.0: final_a=2.9296e-05, final_b=2.9296e-05, nbias_final_a=0.91425, nbias_final_b=0.91425, i_end_a_ua=29.296, i_end_b_ua=29.296, a_vs_b_ppm=0, nbias_end_a_v=0.91425, nbias_end_b_v=0.91425, nbias_offset_uv=3.5527e-09, ready_a=3.0532e-05, ready_b=3.0001e-05, nbias_up_a=2.6673e-05, nbias_up_b=7.0589e-06, startup_a_us=9.5315, startup_b_us=0.00065, nbias_rise_a_us=6.6731, nbias_rise_b_us=7.0589
 
 `signoff sim crossings/cobias_crossings.toml dac_startup --corner ss_passlow`
 
-- ss_passlow: final_a = 2.9849e-05, final_b = 2.9849e-05, nbias_final_a = 0.9696, nbias_final_b = 0.9696, i_end_a_ua = 29.849, i_end_b_ua = 29.849, a_vs_b_ppm = 0, nbias_end_a_v = 0.9696, nbias_end_b_v = 0.9696, nbias_offset_uv = -1.5543e-09, ready_a = 3.0664e-05, ready_b = 3e-05, nbias_up_a = 2.6799e-05, nbias_up_b = 7.1833e-06, startup_a_us = 9.6641, startup_b_us = 0.00037, nbias_rise_a_us = 6.799, nbias_rise_b_us = 7.1833. No row missed.
+- dac_startup ss_passlow: final_a=2.9849e-05, final_b=2.9849e-05, nbias_final_a=0.9696, nbias_final_b=0.9696, i_end_a_ua=29.849, i_end_b_ua=29.849, a_vs_b_ppm=0, nbias_end_a_v=0.9696, nbias_end_b_v=0.9696, nbias_offset_uv=-1.5543e-09, ready_a=3.0664e-05, ready_b=3e-05, nbias_up_a=2.6799e-05, nbias_up_b=7.1833e-06, startup_a_us=9.6641, startup_b_us=0.00037, nbias_rise_a_us=6.799, nbias_rise_b_us=7.1833
 
 `signoff sim crossings/cobias_crossings.toml dac_startup --corner ff_passhigh`
 
-- ff_passhigh: final_a = 3.1276e-05, final_b = 3.1276e-05, nbias_final_a = 0.83276, nbias_final_b = 0.83276, i_end_a_ua = 31.276, i_end_b_ua = 31.276, a_vs_b_ppm = 0, nbias_end_a_v = 0.83276, nbias_end_b_v = 0.83276, nbias_offset_uv = 1.3434e-08, ready_a = 3.1192e-05, ready_b = 3.0001e-05, nbias_up_a = 2.6668e-05, nbias_up_b = 7.1431e-06, startup_a_us = 10.192, startup_b_us = 0.00053, nbias_rise_a_us = 6.6684, nbias_rise_b_us = 7.1431. No row missed.
+- dac_startup ff_passhigh: final_a=3.1276e-05, final_b=3.1276e-05, nbias_final_a=0.83276, nbias_final_b=0.83276, i_end_a_ua=31.276, i_end_b_ua=31.276, a_vs_b_ppm=0, nbias_end_a_v=0.83276, nbias_end_b_v=0.83276, nbias_offset_uv=1.3434e-08, ready_a=3.1192e-05, ready_b=3.0001e-05, nbias_up_a=2.6668e-05, nbias_up_b=7.1431e-06, startup_a_us=10.192, startup_b_us=0.00053, nbias_rise_a_us=6.6684, nbias_rise_b_us=7.1431
 
 
 ## ls_switch
 
 `signoff sim signoff/cobias.toml ls_switch --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): rise_time = 1.2939e-08, fall_time = 4.4209e-09, outb_rise_time = 1.1838e-08, outb_fall_time = 5.0253e-09, rise_rail_time = 3.1138e-08, fall_rail_time = 6.7255e-09, out_high_v = 4.5, outb_low_v = 7.7424e-09, out_low_v = 7.7425e-09, outb_high_v = 4.5, ivddh_low = -2.2671e-10, ivddl_low = -7.8688e-12, ivddh_high = -2.2671e-10, ivddl_high = -5.0273e-12, delay_rise_ns = 12.939, delay_fall_ns = 4.4209, outb_delay_rise_ns = 11.838, outb_delay_fall_ns = 5.0253, settle_rise_ns = 31.138, settle_fall_ns = 6.7255, istatic_vddh_low_na = 0.22671, istatic_vddl_low_na = 0.0078688, istatic_vddh_high_na = 0.22671, istatic_vddl_high_na = 0.0050273, ls_vgs_max_v = 4.5145, ls_undershoot_v = 0.074244, ls_forward_v = 0.074244. No row missed.
+- ls_switch ss_cold temp=85.0: rise_time=1.2982e-08, fall_time=4.6558e-09, outb_rise_time=1.21e-08, outb_fall_time=5.0386e-09, rise_rail_time=3.1351e-08, fall_rail_time=6.9596e-09, out_high_v=4.5, outb_low_v=7.7477e-09, out_low_v=7.7476e-09, outb_high_v=4.5, ivddh_low=-2.2672e-10, ivddl_low=-7.8688e-12, ivddh_high=-2.2672e-10, ivddl_high=-5.03e-12, delay_rise_ns=12.982, delay_fall_ns=4.6558, outb_delay_rise_ns=12.1, outb_delay_fall_ns=5.0386, settle_rise_ns=31.351, settle_fall_ns=6.9596, istatic_vddh_low_na=0.22672, istatic_vddl_low_na=0.0078688, istatic_vddh_high_na=0.22672, istatic_vddl_high_na=0.00503, ls_vgs_max_v=4.5142, ls_undershoot_v=0.071323, ls_forward_v=0.071323
+- row ls_gate_source, met on the schematic: 4.514178 V (at most 5.5) at ss_cold temp=85.0
+- row ls_junction, met on the schematic: 0.07132325 V (at most 0.3) at ss_cold temp=85.0
 
 `signoff sim signoff/cobias.toml ls_switch --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): rise_time = 9.6106e-09, fall_time = 3.3882e-09, outb_rise_time = 9.1109e-09, outb_fall_time = 3.512e-09, rise_rail_time = 2.4074e-08, fall_rail_time = 5.086e-09, out_high_v = 4.4999, outb_low_v = 6.5919e-09, out_low_v = 6.592e-09, outb_high_v = 4.4999, ivddh_low = -1.3746e-09, ivddl_low = -1.5042e-11, ivddh_high = -1.3746e-09, ivddl_high = -5.0965e-12, delay_rise_ns = 9.6106, delay_fall_ns = 3.3882, outb_delay_rise_ns = 9.1109, outb_delay_fall_ns = 3.512, settle_rise_ns = 24.074, settle_fall_ns = 5.086, istatic_vddh_low_na = 1.3746, istatic_vddl_low_na = 0.015042, istatic_vddh_high_na = 1.3746, istatic_vddl_high_na = 0.0050965, ls_vgs_max_v = 4.5146, ls_undershoot_v = 0.084151, ls_forward_v = 0.084151. No row missed.
+- ls_switch ff_hot vdd=4.5 vddl=1.62: rise_time=9.64e-09, fall_time=3.5753e-09, outb_rise_time=9.3159e-09, outb_fall_time=3.5199e-09, rise_rail_time=2.4223e-08, fall_rail_time=5.2707e-09, out_high_v=4.4999, outb_low_v=6.5964e-09, out_low_v=6.5965e-09, outb_high_v=4.4999, ivddh_low=-1.3746e-09, ivddl_low=-1.5042e-11, ivddh_high=-1.3746e-09, ivddl_high=-5.0962e-12, delay_rise_ns=9.64, delay_fall_ns=3.5753, outb_delay_rise_ns=9.3159, outb_delay_fall_ns=3.5199, settle_rise_ns=24.223, settle_fall_ns=5.2707, istatic_vddh_low_na=1.3746, istatic_vddl_low_na=0.015042, istatic_vddh_high_na=1.3746, istatic_vddl_high_na=0.0050962, ls_vgs_max_v=4.5144, ls_undershoot_v=0.082098, ls_forward_v=0.082098
+- row ls_gate_source, met on the schematic: 4.51435 V (at most 5.5) at ff_hot vdd=4.5 vddl=1.62
+- row ls_junction, met on the schematic: 0.08209757 V (at most 0.3) at ff_hot vdd=4.5 vddl=1.62
 
 `signoff sim signoff/cobias.toml ls_switch --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): rise_time = 7.6501e-09, fall_time = 2.9704e-09, outb_rise_time = 7.4479e-09, outb_fall_time = 2.8348e-09, rise_rail_time = 1.9994e-08, fall_rail_time = 3.752e-09, out_high_v = 5.5, outb_low_v = 6.7875e-09, out_low_v = 6.9234e-09, outb_high_v = 5.5, ivddh_low = -5.6672e-11, ivddl_low = -4.0306e-12, ivddh_high = -5.6672e-11, ivddl_high = -8.5999e-12, delay_rise_ns = 7.6501, delay_fall_ns = 2.9704, outb_delay_rise_ns = 7.4479, outb_delay_fall_ns = 2.8348, settle_rise_ns = 19.994, settle_fall_ns = 3.752, istatic_vddh_low_na = 0.056672, istatic_vddl_low_na = 0.0040306, istatic_vddh_high_na = 0.056672, istatic_vddl_high_na = 0.0085999, ls_vgs_max_v = 5.5176, ls_undershoot_v = 0.14168, ls_forward_v = 0.14168. Misses ls_gate_source 5.518 > 5.5.
+- ls_switch ff_hot temp=0.0: rise_time=7.672e-09, fall_time=3.1048e-09, outb_rise_time=7.5959e-09, outb_fall_time=2.8406e-09, rise_rail_time=2.0123e-08, fall_rail_time=3.8873e-09, out_high_v=5.5, outb_low_v=6.7875e-09, out_low_v=6.9265e-09, outb_high_v=5.5, ivddh_low=-5.6672e-11, ivddl_low=-4.0306e-12, ivddh_high=-5.6672e-11, ivddl_high=-8.6e-12, delay_rise_ns=7.672, delay_fall_ns=3.1048, outb_delay_rise_ns=7.5959, outb_delay_fall_ns=2.8406, settle_rise_ns=20.123, settle_fall_ns=3.8873, istatic_vddh_low_na=0.056672, istatic_vddl_low_na=0.0040306, istatic_vddh_high_na=0.056672, istatic_vddl_high_na=0.0086, ls_vgs_max_v=5.5172, ls_undershoot_v=0.13615, ls_forward_v=0.13615
+- row ls_gate_source, missed on the schematic: 5.51723 V (at most 5.5) at ff_hot temp=0.0
+- row ls_junction, met on the schematic: 0.1361503 V (at most 0.3) at ff_hot temp=0.0
 
 `signoff sim crossings/cobias_crossings.toml ls_switch --corner ss_passlow`
 
-- ss_passlow: rise_time = 1.0243e-08, fall_time = 3.8354e-09, outb_rise_time = 9.6391e-09, outb_fall_time = 4.073e-09, rise_rail_time = 2.3737e-08, fall_rail_time = 5.7929e-09, out_high_v = 4.5, outb_low_v = 5.9115e-09, out_low_v = 5.9113e-09, outb_high_v = 4.5, ivddh_low = -2.8228e-11, ivddl_low = -3.2559e-12, ivddh_high = -2.8228e-11, ivddl_high = -3.6123e-12, delay_rise_ns = 10.243, delay_fall_ns = 3.8354, outb_delay_rise_ns = 9.6391, outb_delay_fall_ns = 4.073, settle_rise_ns = 23.737, settle_fall_ns = 5.7929, istatic_vddh_low_na = 0.028228, istatic_vddl_low_na = 0.0032559, istatic_vddh_high_na = 0.028228, istatic_vddl_high_na = 0.0036123, ls_vgs_max_v = 4.5176, ls_undershoot_v = 0.071732, ls_forward_v = 0.087199. No row missed.
+- ls_switch ss_passlow: rise_time=1.0277e-08, fall_time=4.0214e-09, outb_rise_time=9.8474e-09, outb_fall_time=4.084e-09, rise_rail_time=2.3889e-08, fall_rail_time=5.9802e-09, out_high_v=4.5, outb_low_v=5.9114e-09, out_low_v=5.9114e-09, outb_high_v=4.5, ivddh_low=-2.8228e-11, ivddl_low=-3.2559e-12, ivddh_high=-2.8228e-11, ivddl_high=-3.6001e-12, delay_rise_ns=10.277, delay_fall_ns=4.0214, outb_delay_rise_ns=9.8474, outb_delay_fall_ns=4.084, settle_rise_ns=23.889, settle_fall_ns=5.9802, istatic_vddh_low_na=0.028228, istatic_vddl_low_na=0.0032559, istatic_vddh_high_na=0.028228, istatic_vddl_high_na=0.0036001, ls_vgs_max_v=4.5173, ls_undershoot_v=0.068995, ls_forward_v=0.082345
+- row ls_gate_source, met on the schematic: 4.517275 V (at most 5.5) at ss_passlow
+- row ls_junction, met on the schematic: 0.0823454 V (at most 0.3) at ss_passlow
 
 `signoff sim crossings/cobias_crossings.toml ls_switch --corner ff_passhigh`
 
-- ff_passhigh: rise_time = 9.9575e-09, fall_time = 3.7279e-09, outb_rise_time = 9.634e-09, outb_fall_time = 3.5849e-09, rise_rail_time = 2.6819e-08, fall_rail_time = 4.6688e-09, out_high_v = 5.4998, outb_low_v = 8.7918e-09, out_low_v = 8.7919e-09, outb_high_v = 5.4998, ivddh_low = -2.0304e-09, ivddl_low = -1.6436e-11, ivddh_high = -2.0304e-09, ivddl_high = -1.0035e-11, delay_rise_ns = 9.9575, delay_fall_ns = 3.7279, outb_delay_rise_ns = 9.634, outb_delay_fall_ns = 3.5849, settle_rise_ns = 26.819, settle_fall_ns = 4.6688, istatic_vddh_low_na = 2.0304, istatic_vddl_low_na = 0.016436, istatic_vddh_high_na = 2.0304, istatic_vddl_high_na = 0.010035, ls_vgs_max_v = 5.513, ls_undershoot_v = 0.11606, ls_forward_v = 0.11606. Misses ls_gate_source 5.513 > 5.5.
+- ls_switch ff_passhigh: rise_time=9.9861e-09, fall_time=3.8538e-09, outb_rise_time=9.7779e-09, outb_fall_time=3.5919e-09, rise_rail_time=2.7002e-08, fall_rail_time=4.7979e-09, out_high_v=5.4998, outb_low_v=8.7957e-09, out_low_v=8.95e-09, outb_high_v=5.4998, ivddh_low=-2.0304e-09, ivddl_low=-1.6436e-11, ivddh_high=-2.0304e-09, ivddl_high=-1.0034e-11, delay_rise_ns=9.9861, delay_fall_ns=3.8538, outb_delay_rise_ns=9.7779, outb_delay_fall_ns=3.5919, settle_rise_ns=27.002, settle_fall_ns=4.7979, istatic_vddh_low_na=2.0304, istatic_vddl_low_na=0.016436, istatic_vddh_high_na=2.0304, istatic_vddl_high_na=0.010034, ls_vgs_max_v=5.5128, ls_undershoot_v=0.11658, ls_forward_v=0.11658
+- row ls_gate_source, missed on the schematic: 5.512752 V (at most 5.5) at ff_passhigh
+- row ls_junction, met on the schematic: 0.1165799 V (at most 0.3) at ff_passhigh
 
 
 ## ls_margin
 
 `signoff sim signoff/cobias.toml ls_margin --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): flips_at_start = 1, vddl_min_v = 1.07. No row missed.
+- ls_margin ss_cold temp=85.0: flips_at_start=1, vddl_min_v=1.07
 
 `signoff sim signoff/cobias.toml ls_margin --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): flips_at_start = 1, vddl_min_v = 0.96. No row missed.
+- ls_margin ff_hot vdd=4.5 vddl=1.62: flips_at_start=1, vddl_min_v=0.96
 
 `signoff sim signoff/cobias.toml ls_margin --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): flips_at_start = 1, vddl_min_v = 1.07. No row missed.
+- ls_margin ff_hot temp=0.0: flips_at_start=1, vddl_min_v=1.07
 
 `signoff sim crossings/cobias_crossings.toml ls_margin --corner ss_passlow`
 
-- ss_passlow: flips_at_start = 1, vddl_min_v = 1.16. No row missed.
+- ls_margin ss_passlow: flips_at_start=1, vddl_min_v=1.16
 
 `signoff sim crossings/cobias_crossings.toml ls_margin --corner ff_passhigh`
 
-- ff_passhigh: flips_at_start = 1, vddl_min_v = 0.98. No row missed.
+- ls_margin ff_passhigh: flips_at_start=1, vddl_min_v=0.98
 
 
 ## ls_powerup
 
 `signoff sim signoff/cobias.toml ls_powerup --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): vddl_last_waiting_out_v = 4.4999, vddl_last_waiting_outb_v = 1.0552e-08, vddl_last_in_high_out_v = 4.5, vddl_last_in_high_outb_v = 7.7424e-09, vddl_last_in_low_out_v = 7.6037e-09, vddl_last_in_low_outb_v = 4.5, vddh_last_in_high_out_v = 4.5, vddh_last_in_high_outb_v = 7.7423e-09, vddh_last_in_low_out_v = 7.7423e-09, vddh_last_in_low_outb_v = 4.5, ivddh_a = -2.2671e-10, ivddh_b = -2.2671e-10, powerup_istatic_vddh_vddl_last_na = 0.11336, powerup_istatic_vddh_vddh_last_na = 0.11336. No row missed.
+- ls_powerup ss_cold temp=85.0: vddl_last_waiting_out_v=4.4999, vddl_last_waiting_outb_v=1.0557e-08, vddl_last_in_high_out_v=4.5, vddl_last_in_high_outb_v=7.7477e-09, vddl_last_in_low_out_v=7.8119e-09, vddl_last_in_low_outb_v=4.5, vddh_last_in_high_out_v=4.5, vddh_last_in_high_outb_v=7.7476e-09, vddh_last_in_low_out_v=7.7476e-09, vddh_last_in_low_outb_v=4.5, ivddh_a=-2.2672e-10, ivddh_b=-2.2672e-10, powerup_istatic_vddh_vddl_last_na=0.11336, powerup_istatic_vddh_vddh_last_na=0.11336
 
 `signoff sim signoff/cobias.toml ls_powerup --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): vddl_last_waiting_out_v = 4.4997, vddl_last_waiting_outb_v = 9.4281e-09, vddl_last_in_high_out_v = 4.4999, vddl_last_in_high_outb_v = 6.5919e-09, vddl_last_in_low_out_v = 6.6539e-09, vddl_last_in_low_outb_v = 4.4999, vddh_last_in_high_out_v = 4.4999, vddh_last_in_high_outb_v = 6.5919e-09, vddh_last_in_low_out_v = 6.5919e-09, vddh_last_in_low_outb_v = 4.4999, ivddh_a = -1.3746e-09, ivddh_b = -1.3746e-09, powerup_istatic_vddh_vddl_last_na = 0.6873, powerup_istatic_vddh_vddh_last_na = 0.6873. No row missed.
+- ls_powerup ff_hot vdd=4.5 vddl=1.62: vddl_last_waiting_out_v=4.4997, vddl_last_waiting_outb_v=9.4383e-09, vddl_last_in_high_out_v=4.4999, vddl_last_in_high_outb_v=6.5964e-09, vddl_last_in_low_out_v=6.6831e-09, vddl_last_in_low_outb_v=4.4999, vddh_last_in_high_out_v=4.4999, vddh_last_in_high_outb_v=6.5963e-09, vddh_last_in_low_out_v=6.5963e-09, vddh_last_in_low_outb_v=4.4999, ivddh_a=-1.3746e-09, ivddh_b=-1.3746e-09, powerup_istatic_vddh_vddl_last_na=0.68731, powerup_istatic_vddh_vddh_last_na=0.68731
 
 `signoff sim signoff/cobias.toml ls_powerup --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): vddl_last_waiting_out_v = 5.4996, vddl_last_waiting_outb_v = 1.0291e-08, vddl_last_in_high_out_v = 5.5, vddl_last_in_high_outb_v = 6.7875e-09, vddl_last_in_low_out_v = 7.0622e-09, vddl_last_in_low_outb_v = 5.5, vddh_last_in_high_out_v = 5.5, vddh_last_in_high_outb_v = 6.7874e-09, vddh_last_in_low_out_v = 6.7874e-09, vddh_last_in_low_outb_v = 5.5, ivddh_a = -5.6672e-11, ivddh_b = -5.6672e-11, powerup_istatic_vddh_vddl_last_na = 0.028336, powerup_istatic_vddh_vddh_last_na = 0.028336. No row missed.
+- ls_powerup ff_hot temp=0.0: vddl_last_waiting_out_v=5.4998, vddl_last_waiting_outb_v=1.0197e-08, vddl_last_in_high_out_v=5.5, vddl_last_in_high_outb_v=6.7875e-09, vddl_last_in_low_out_v=7.044e-09, vddl_last_in_low_outb_v=5.5, vddh_last_in_high_out_v=5.5, vddh_last_in_high_outb_v=6.7874e-09, vddh_last_in_low_out_v=6.7874e-09, vddh_last_in_low_outb_v=5.5, ivddh_a=-5.6672e-11, ivddh_b=-5.6672e-11, powerup_istatic_vddh_vddl_last_na=0.028336, powerup_istatic_vddh_vddh_last_na=0.028336
 
 `signoff sim crossings/cobias_crossings.toml ls_powerup --corner ss_passlow`
 
-- ss_passlow: vddl_last_waiting_out_v = 4.5, vddl_last_waiting_outb_v = 7.9857e-09, vddl_last_in_high_out_v = 4.5, vddl_last_in_high_outb_v = 5.9114e-09, vddl_last_in_low_out_v = 6.0218e-09, vddl_last_in_low_outb_v = 4.5, vddh_last_in_high_out_v = 4.5, vddh_last_in_high_outb_v = 5.9114e-09, vddh_last_in_low_out_v = 5.9114e-09, vddh_last_in_low_outb_v = 4.5, ivddh_a = -2.8228e-11, ivddh_b = -2.8228e-11, powerup_istatic_vddh_vddl_last_na = 0.014114, powerup_istatic_vddh_vddh_last_na = 0.014114. No row missed.
+- ls_powerup ss_passlow: vddl_last_waiting_out_v=4.5, vddl_last_waiting_outb_v=7.9843e-09, vddl_last_in_high_out_v=4.5, vddl_last_in_high_outb_v=5.9114e-09, vddl_last_in_low_out_v=6.0507e-09, vddl_last_in_low_outb_v=4.5, vddh_last_in_high_out_v=4.5, vddh_last_in_high_outb_v=5.9113e-09, vddh_last_in_low_out_v=5.9113e-09, vddh_last_in_low_outb_v=4.5, ivddh_a=-2.8228e-11, ivddh_b=-2.8228e-11, powerup_istatic_vddh_vddl_last_na=0.014114, powerup_istatic_vddh_vddh_last_na=0.014114
 
 `signoff sim crossings/cobias_crossings.toml ls_powerup --corner ff_passhigh`
 
-- ff_passhigh: vddl_last_waiting_out_v = 5.4995, vddl_last_waiting_outb_v = 1.327e-08, vddl_last_in_high_out_v = 5.4998, vddl_last_in_high_outb_v = 8.7918e-09, vddl_last_in_low_out_v = 8.9164e-09, vddl_last_in_low_outb_v = 5.4998, vddh_last_in_high_out_v = 5.4998, vddh_last_in_high_outb_v = 8.7918e-09, vddh_last_in_low_out_v = 8.7918e-09, vddh_last_in_low_outb_v = 5.4998, ivddh_a = -2.0304e-09, ivddh_b = -2.0304e-09, powerup_istatic_vddh_vddl_last_na = 1.0152, powerup_istatic_vddh_vddh_last_na = 1.0152. No row missed.
+- ls_powerup ff_passhigh: vddl_last_waiting_out_v=5.4994, vddl_last_waiting_outb_v=1.3297e-08, vddl_last_in_high_out_v=5.4998, vddl_last_in_high_outb_v=8.7957e-09, vddl_last_in_low_out_v=8.9404e-09, vddl_last_in_low_outb_v=5.4998, vddh_last_in_high_out_v=5.4998, vddh_last_in_high_outb_v=8.7956e-09, vddh_last_in_low_out_v=8.7956e-09, vddh_last_in_low_outb_v=5.4998, ivddh_a=-2.0304e-09, ivddh_b=-2.0304e-09, powerup_istatic_vddh_vddl_last_na=1.0152, powerup_istatic_vddh_vddh_last_na=1.0152
 
 
 ## ls_vddl_ripple
 
 `signoff sim signoff/cobias.toml ls_vddl_ripple --corner ss_cold --at temp=85`
 
-- ss_hot (temp=85.0): quiet_out_high = 4.5, quiet_outb_high = 7.855e-09, quiet_out_low = 7.855e-09, quiet_outb_low = 4.5, top_out_high = 4.5, bottom_out_high = 4.5, top_outb_high = 4.6641e-05, bottom_outb_high = -4.6756e-05, top_out_low = 0.00014373, bottom_out_low = -0.00014358, top_outb_low = 4.5002, bottom_outb_low = 4.4997, ripple_out_high_mv = 0.01, ripple_outb_high_mv = 0.046763, ripple_out_low_mv = 0.14372, ripple_outb_low_mv = 0.262. No row missed.
+- ls_vddl_ripple ss_cold temp=85.0: quiet_out_high=4.5, quiet_outb_high=7.8604e-09, quiet_out_low=7.8604e-09, quiet_outb_low=4.5, top_out_high=4.5, bottom_out_high=4.5, top_outb_high=4.6636e-05, bottom_outb_high=-4.675e-05, top_out_low=0.00014364, bottom_out_low=-0.00014335, top_outb_low=4.5002, bottom_outb_low=4.4997, ripple_out_high_mv=0.009, ripple_outb_high_mv=0.046758, ripple_out_low_mv=0.14364, ripple_outb_low_mv=0.259
 
 `signoff sim signoff/cobias.toml ls_vddl_ripple --corner ff_hot --at vdd=4.5 --at vddl=1.62`
 
-- ff_low (vdd=4.5 vddl=1.62): quiet_out_high = 4.4999, quiet_outb_high = 6.6788e-09, quiet_out_low = 6.6788e-09, quiet_outb_low = 4.4999, top_out_high = 4.4999, bottom_out_high = 4.4999, top_outb_high = 4.7953e-05, bottom_outb_high = -4.7881e-05, top_out_low = 0.00012616, bottom_out_low = -0.00012571, top_outb_low = 4.5002, bottom_outb_low = 4.4996, ripple_out_high_mv = 0.009, ripple_outb_high_mv = 0.047946, ripple_out_low_mv = 0.12615, ripple_outb_low_mv = 0.27. No row missed.
+- ls_vddl_ripple ff_hot vdd=4.5 vddl=1.62: quiet_out_high=4.4999, quiet_outb_high=6.6833e-09, quiet_out_low=6.6833e-09, quiet_outb_low=4.4999, top_out_high=4.4999, bottom_out_high=4.4999, top_outb_high=4.7949e-05, bottom_outb_high=-4.7877e-05, top_out_low=0.00012605, bottom_out_low=-0.00012555, top_outb_low=4.5002, bottom_outb_low=4.4996, ripple_out_high_mv=0.009, ripple_outb_high_mv=0.047942, ripple_out_low_mv=0.12605, ripple_outb_low_mv=0.268
 
 `signoff sim signoff/cobias.toml ls_vddl_ripple --corner ff_hot --at temp=0`
 
-- ff_cold (temp=0.0): quiet_out_high = 5.5, quiet_outb_high = 6.8564e-09, quiet_out_low = 6.8564e-09, quiet_outb_low = 5.5, top_out_high = 5.5, bottom_out_high = 5.5, top_outb_high = 3.3664e-05, bottom_outb_high = -3.4007e-05, top_out_low = 8.5779e-05, bottom_out_low = -8.5311e-05, top_outb_low = 5.5002, bottom_outb_low = 5.4998, ripple_out_high_mv = 0.006, ripple_outb_high_mv = 0.034014, ripple_out_low_mv = 0.085772, ripple_outb_low_mv = 0.246. No row missed.
+- ls_vddl_ripple ff_hot temp=0.0: quiet_out_high=5.5, quiet_outb_high=6.8564e-09, quiet_out_low=6.8564e-09, quiet_outb_low=5.5, top_out_high=5.5, bottom_out_high=5.5, top_outb_high=3.3662e-05, bottom_outb_high=-3.4006e-05, top_out_low=8.5717e-05, bottom_out_low=-8.5255e-05, top_outb_low=5.5002, bottom_outb_low=5.4998, ripple_out_high_mv=0.006, ripple_outb_high_mv=0.034012, ripple_out_low_mv=0.08571, ripple_outb_low_mv=0.243
 
 `signoff sim crossings/cobias_crossings.toml ls_vddl_ripple --corner ss_passlow`
 
-- ss_passlow: quiet_out_high = 4.5, quiet_outb_high = 6.0075e-09, quiet_out_low = 6.0075e-09, quiet_outb_low = 4.5, top_out_high = 4.5, bottom_out_high = 4.5, top_outb_high = 4.5668e-05, bottom_outb_high = -4.5926e-05, top_out_low = 0.00011022, bottom_out_low = -0.00010988, top_outb_low = 4.5002, bottom_outb_low = 4.4998, ripple_out_high_mv = 0.008, ripple_outb_high_mv = 0.045932, ripple_out_low_mv = 0.11021, ripple_outb_low_mv = 0.219. No row missed.
+- ls_vddl_ripple ss_passlow: quiet_out_high=4.5, quiet_outb_high=6.0075e-09, quiet_out_low=6.0075e-09, quiet_outb_low=4.5, top_out_high=4.5, bottom_out_high=4.5, top_outb_high=4.5664e-05, bottom_outb_high=-4.5922e-05, top_out_low=0.00011014, bottom_out_low=-0.00010966, top_outb_low=4.5002, bottom_outb_low=4.4998, ripple_out_high_mv=0.008, ripple_outb_high_mv=0.045928, ripple_out_low_mv=0.11013, ripple_outb_low_mv=0.217
 
 `signoff sim crossings/cobias_crossings.toml ls_vddl_ripple --corner ff_passhigh`
 
-- ff_passhigh: quiet_out_high = 5.4998, quiet_outb_high = 8.8758e-09, quiet_out_low = 8.8758e-09, quiet_outb_low = 5.4998, top_out_high = 5.4999, bottom_out_high = 5.4998, top_outb_high = 3.3958e-05, bottom_outb_high = -3.4198e-05, top_out_low = 0.00011057, bottom_out_low = -0.00011015, top_outb_low = 5.5001, bottom_outb_low = 5.4996, ripple_out_high_mv = 0.007, ripple_outb_high_mv = 0.034207, ripple_out_low_mv = 0.11056, ripple_outb_low_mv = 0.293. No row missed.
+- ls_vddl_ripple ff_passhigh: quiet_out_high=5.4998, quiet_outb_high=8.8797e-09, quiet_out_low=8.8797e-09, quiet_outb_low=5.4998, top_out_high=5.4999, bottom_out_high=5.4998, top_outb_high=3.3956e-05, bottom_outb_high=-3.4196e-05, top_out_low=0.0001105, bottom_out_low=-0.00011009, top_outb_low=5.5001, bottom_outb_low=5.4996, ripple_out_high_mv=0.007, ripple_outb_high_mv=0.034205, ripple_out_low_mv=0.1105, ripple_outb_low_mv=0.29
 
 ## Rows missed
 
-- ls_switch at ff_cold (temp=0.0): ls_gate_source 5.518 > 5.5
-- ls_switch at ff_passhigh: ls_gate_source 5.513 > 5.5
+- ls_switch at ff_cold: row ls_gate_source, missed on the schematic: 5.51723 V (at most 5.5) at ff_hot temp=0.0
+- ls_switch at ff_passhigh: row ls_gate_source, missed on the schematic: 5.512752 V (at most 5.5) at ff_passhigh

@@ -20,7 +20,7 @@ Each entry is a failure we met while building the macro, with its cause and the 
 
 **Op-amp without bias.** With IREF open the op-amp lost its bias, its second-stage gate X2 floated, and the output stage drove OPOUT high: a 1 ms transient after power-up gave the sensor 66 uA at tt, drifting, while the operating point said zero. A static pull-up on X2 was ruled out, because it must source about 1.7 uA to follow a 10 us VDDH ramp, and with bias present that current costs span_high through the input offset. A PMOS clamp (XMCL) now holds X2 at VDDH, switched by a detector on the op-amp's own cascode bias (XMD against a stack of three long NMOS gates). The pins bench gives 0.13 to 0.14 uA with IREF open and 0.14 to 0.54 uA with VREF open over the three corners, and the clamp costs 26 uW at tt.
 
-**Level-shifter undershoot.** On the falling edge of RESET, RST5B undershot to -0.53 to -0.57 V for about 0.2 ns: the falling OUT pulled it down through the cross-coupled gate capacitance while nothing held it, and MN1's gate edge added to it. That forward-biased MN1's drain and put 6.03 V gate-source on MP2 at ff_hot. Three designs were tried (doc/attempts). Make-before-break input inverters lost a race between two inverters by about 1 ns. NMOS keepers cut the undershoot to 0.13 V but left the input edge kicking the high output 66 mV over VDDH. The shifter now has the keepers, a 90 kOhm resistor feeding the pull-ups, an input filter and smaller pull-downs, which leaves 0.07 to 0.14 V of undershoot and a worst gate-source 13 to 18 mV over 5.5 V wherever VDDH is 5.5 V (the corners and crossings). At that supply a rail-to-rail gate already holds 5.5 V at rest, so the row stays open. The latch flips down to VDDL 0.96 to 1.16 V over the corners and crossings, against 0.79 to 0.98 V before.
+**Level-shifter undershoot.** On the falling edge of RESET, RST5B undershot to -0.53 to -0.57 V for about 0.2 ns: the falling OUT pulled it down through the cross-coupled gate capacitance while nothing held it, and MN1's gate edge added to it. That forward-biased MN1's drain and put 6.03 V gate-source on MP2 at ff_hot. Three designs were tried (doc/attempts). Make-before-break input inverters lost a race between two inverters by about 1 ns. NMOS keepers cut the undershoot to 0.13 V but left the input edge kicking the high output 66 mV over VDDH. The shifter now has the keepers, a 90 kOhm resistor feeding the pull-ups, an input filter and smaller pull-downs, which leaves 0.07 to 0.14 V of undershoot and a worst gate-source 13 to 17 mV over 5.5 V wherever VDDH is 5.5 V (the corners and crossings). At that supply a rail-to-rail gate already holds 5.5 V at rest, so the row stays open. The latch flips down to VDDL 0.96 to 1.16 V over the corners and crossings, against 0.79 to 0.98 V before.
 
 **Level-shifter cascodes and the operating point.** Cascodes on VDDL between the pull-downs and the outputs brought the gate-source to 5.508 V, but together with the keepers the trim bench's operating point (gmin 1e-16 S) failed at ss_cold, 1.05 kOhm, sample 8, through every homotopy. The node between a pull-down and its cascode is defined only by leakage when both are off. Without either the cascodes or the keepers the same sample converged, so the cascodes went.
 

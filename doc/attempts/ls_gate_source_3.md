@@ -6,9 +6,9 @@ Runs: a sweep of pull-down width (0.42 to 4 um), pull-up length (0.5 to 2 um), r
 
 | Corner | ls_vgs_max_v (V) | ls_undershoot_v (V) | ls_forward_v (V) |
 |---|---|---|---|
-| tt | 5.016 | 0.119 | 0.119 |
-| ss_cold | 4.516 | 0.105 | 0.105 |
-| ff_hot | 5.515 | 0.102 | 0.102 |
+| tt | 5.016 | 0.114 | 0.114 |
+| ss_cold | 4.516 | 0.101 | 0.101 |
+| ff_hot | 5.514 | 0.099 | 0.099 |
 
 No design of the sweep came closer than 4.5 mV over 5.5 V at ff_hot (cascodes with a 0.3 fF compensating capacitor). The cascodes gave 5.508 V but left a node between each pull-down and its cascode that only leakage defines, and with the keepers the trim bench's operating point at gmin 1e-16 S failed at ss_cold (1.05 kOhm, sample 8), so they were dropped. The pull-down lifts the high output as its channel forms (its drain's share of the channel charge), and the keeper on the other side then sees that output on its gate with its drain at VSS.
 
