@@ -54,7 +54,7 @@ The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The se
 
 ## Results
 
-Figures from `make signoff` on 2026-12-22, which ran `signoff run signoff/cobias_core.toml` (SIGNOFF PASS) and then `signoff run signoff/cobias.toml` (SIGNOFF OPEN: the model's row is not built and the level shifter's gate-source row is unmet, both listed in signoff/pending). Worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). In the macro's rows the core is simulated from its extraction and the DAC, the level shifters and the reset switch from their schematics, which the sign-off command reports as "met on the schematic".
+Figures from `.ci/run` on a clean clone on 2026-12-22, whose `make signoff` ran `signoff run signoff/cobias_core.toml` (SIGNOFF PASS) and then `signoff run signoff/cobias.toml` (SIGNOFF OPEN: the model's row is not built and the level shifter's gate-source row is unmet, both listed in signoff/pending). Worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). In the macro's rows the core is simulated from its extraction and the DAC, the level shifters and the reset switch from their schematics, which the sign-off command reports as "met on the schematic".
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Figures from `make signoff` on 2026-12-22, which ran `signoff run signoff/cobias
 | Held over closed-loop noise at 10 kHz (stretch) | at least 2 | 118 | tt | extracted core |
 | Sensor drop after trim less 420 mV, 10 samples | within 2 mV | -1.02 mV | ff_hot, 1.75 kOhm | extracted core |
 | Sensor drop before trim less 420 mV (reported) | none | -2.3 to 48.7 mV | | extracted core |
-| Current moved by 100 mV at 10 kHz on VDDH | at most 1 uA | 0.0015 uA | ff_hot | extracted core |
+| Current moved by 100 mV at 10 kHz on VDDH | at most 1 uA | 0.0016 uA | ff_hot | extracted core |
 | Current moved by a 100 mV, 10 MHz square on VDDL | at most 0.5 uA | below 0.0001 uA | | extracted core |
 | Phase margin, TIA loop | at least 55 deg | 75.8 deg | ff_hot, 1.75 kOhm | extracted core |
 | Phase margin, gate loop | at least 55 deg | 80.1 deg | tt, 1.05 kOhm | extracted core |
@@ -73,10 +73,10 @@ Figures from `make signoff` on 2026-12-22, which ran `signoff run signoff/cobias
 | Current at code 255 | at least 470 uA | 488.1 uA | tt | extracted core |
 | Current at code 255, every corner | at least 400 uA | 481.0 uA | ss_cold | extracted core |
 | Code step 48 to 184 under a 50 us RESET, drop error (own) | within 0.2 mV | -0.079 mV | ss_cold | extracted core |
-| Sensor current with IREF open or late (own) | at most 5 uA | 0.19 uA | ss_cold | extracted core |
-| Sensor current with VREF open (own) | at most 5 uA | 0.37 uA | ff_hot | extracted core |
-| Level shifter, largest gate-source at an edge (own) | at most 5.5 V | 5.515 V, unmet | ff_hot | schematic |
-| Level shifter, largest junction forward bias at an edge (own) | at most 0.3 V | 0.12 V | tt | schematic |
+| Sensor current with IREF open or late (own) | at most 5 uA | 0.20 uA | ff_hot | extracted core |
+| Sensor current with VREF open (own) | at most 5 uA | 0.44 uA | ff_hot | extracted core |
+| Level shifter, largest gate-source at an edge (own) | at most 5.5 V | 5.514 V, unmet | ff_hot | schematic |
+| Level shifter, largest junction forward bias at an edge (own) | at most 0.3 V | 0.11 V | tt | schematic |
 | MCS against 16 times the replica, 5 samples (own) | -2.0 to 5.5 % | -0.55 to 3.86 % | tt | extracted core |
 | Core area | at most 0.15 mm2 | 0.0955 mm2 | | layout |
 | Model noise against transistors | within 15 % | not built | | |
