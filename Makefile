@@ -8,19 +8,57 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDDH),--vdd $(VDDH))
+# CORNERS AND CONDITIONS
+# CORNER is a sign-off corner (tt, ss_cold, ff_hot) or a bare process (ss, ff, sf, fs at 5 V, 27 C,
+# typical passives, VDDL 1.8 V). The bare processes live in crossings/cobias_process.toml, which
+# includes signoff/cobias.toml. TEMP, VDDH and VDDL move the corner's conditions; several --at
+# options run every combination, and commas make a sweep (TEMP=0,85).
+SIM = signoff sim crossings/cobias_process.toml
+at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDDH),--at vdd=$(VDDH)) $(if $(VDDL),--at vddl=$(VDDL))
+jobs = $(if $(JOBS),-j $(JOBS))
+trim_args = --corner $(CORNER) --rs $(RS) $(if $(TEMP),--temp $(TEMP)) $(if $(VDDH),--vdd $(VDDH)) \
+  $(if $(VDDL),--vddl $(VDDL)) $(if $(SEED),--seed $(SEED))
 
-.PHONY: sim noise trim test signoff check clean layout extract layout-png crossings
+.PHONY: sim noise trim model block datasheet test signoff check clean layout extract layout-png crossings
 
 # Whole macro on transistors: power-up and release at codes 0 and 255
 sim:
-	$(PYTHON) -m cobias.spice benches/function.sp $(conditions) $(if $(VDDL),--vddl $(VDDL))
+	$(SIM) function --corner $(CORNER) $(at) $(jobs)
 
+# Noise at a fixed code: RESET=1 reads the held spectrum, RESET=0 the closed loop, of the same run
 noise:
-	$(PYTHON) -m cobias.noise --code $(CODE) --reset $(RESET) --rs $(RS) $(conditions)
+	@case "$(CODE)" in ''|*[!0-9]*) echo "CODE is a whole number from 0 to 255"; exit 2;; esac; \
+	  [ "$(CODE)" -le 255 ] || { echo "CODE is a whole number from 0 to 255"; exit 2; }; \
+	  case "$(RESET)" in 0|1) ;; *) echo "RESET is 0 or 1"; exit 2;; esac
+	$(SIM) noise_held --corner $(CORNER) --at fixed=$(CODE) --at rs=$(RS) $(at) $(jobs)
+	$(PYTHON) -m cobias.noise build/signoff/cobias_process.sim.noise_held --reset $(RESET)
 
+# ss_cold and ff_hot swap the kit's passives against the transistors, which only the sign-off command
+# does, so they run through signoff sim: SEED=7 draws two samples there (seeds 70001 and 70002), and
+# no SEED runs the nominal point. Every other corner runs cobias/trim.py on its own, one ngspice with
+# the leaf cells' schematics and at most one mismatch sample.
 trim:
-	$(PYTHON) -m cobias.trim --rs $(RS) $(conditions) $(if $(SEED),--seed $(SEED))
+	@case "$(CORNER)" in \
+	  ss_cold|ff_hot) \
+	    echo "signoff sim signoff/cobias.toml trim --corner $(CORNER) --at rs=$(RS) $(at) $(if $(SEED),--samples 2 --seed $(SEED),--samples 0)"; \
+	    signoff sim signoff/cobias.toml trim --corner $(CORNER) --at rs=$(RS) $(at) \
+	      $(if $(SEED),--samples 2 --seed $(SEED),--samples 0) $(jobs) ;; \
+	  *) echo "$(PYTHON) -m cobias.trim $(trim_args)"; $(PYTHON) -m cobias.trim $(trim_args) ;; \
+	esac
+
+# The model bench at one corner; it writes model.json under build/signoff/cobias.sim.model/spec/model/
+model:
+	signoff sim signoff/cobias.toml model --corner $(CORNER) $(jobs)
+
+# A block bench of signoff/cobias.toml, for example make block BENCH=dac_transfer CORNER=ss TEMP=85.
+# The core's block benches read its schematic devices by name, so they run with --schematic.
+block:
+	@test -n "$(BENCH)" || { echo "give BENCH, a [[bench]] of signoff/cobias.toml"; exit 2; }
+	$(SIM) $(BENCH) --corner $(CORNER) $(at) $(if $(filter core_%,$(BENCH)),--schematic) $(jobs)
+
+# doc/datasheet.md, its plots and the README's results from the last make signoff
+datasheet:
+	$(PYTHON) -m cobias.datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +90,7 @@ layout:
 # Extracted core, then the noise bench on it
 extract: layout
 	signoff extract signoff/cobias_core.toml cobias_core
-	signoff sim signoff/cobias.toml noise --corner $(CORNER)
+	$(SIM) noise --corner $(CORNER) $(at) $(jobs)
 
 # The five crossings, outside CI; writes doc/crossings.md
 crossings: layout

@@ -5,7 +5,9 @@ import ctypes.util
 import os
 import re
 
-from .spice import ERROR, SimulationError
+
+class SimulationError(RuntimeError):
+    pass
 
 
 class _VectorInfo(ctypes.Structure):
@@ -65,10 +67,10 @@ class Ngspice:
         return "\n".join(self.lines)
 
     def command(self, text):
-        """Run one command. Any error that ngspice prints while doing it raises SimulationError."""
+        """Run one command. A status, an exit or an Error line that ngspice prints while doing it raises SimulationError."""
         start = len(self.lines)
         status = self._library.ngSpice_Command(text.encode())
-        found = [line for line in self.lines[start:] if ERROR.search(line)]
+        found = [line for line in self.lines[start:] if re.match(r"\s*Error\b", line, re.I)]
         if status or found or self.exited:
             raise SimulationError(f"ngspice failed on '{text}': {found[0] if found else f'status {status}'}")
         # ngspice falls back to a transient operating point silently, which can leave nodes unsettled.

@@ -1,48 +1,46 @@
-"""Bias-current noise at a fixed code, held by reset or released, from the noise_held bench."""
+"""Bias-current noise at a fixed code, held by reset or with the loop closed, from the runs of the noise_held bench."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import spice
-from .noiseterms import held, released
+from .noiseterms import NoiseError, held, released
 
-DECK = spice.ROOT / "benches" / "noise_held.sp"
+SWITCH = "xh.xdut.xopen.xsw"
 
 
-def run(code, reset, chosen, rs=1400, folder=None):
-    """(A/rtHz at 1 and 10 kHz, or at 10 kHz alone when held, and the bias current in uA) at a code."""
-    folder = Path(folder or spice.ROOT / "build" / "noise" / f"{chosen.name}_code{code}")
-    log = spice.run(DECK, chosen, folder, {"fixed": code, "rs": rs})
-    figures = spice.values(log)
+def runs(folder):
+    """The run folders of the noise_held bench under a `signoff sim` output folder."""
+    found = sorted(path.parent for path in Path(folder).glob("spec/noise_held/*/held.raw"))
+    if not found:
+        raise NoiseError(f"{folder} holds no run of the noise_held bench")
+    return found
+
+
+def noise(run, reset):
+    """{frequency: A/rtHz} of one run: 10 kHz alone under reset, without the switch's own term, or 1 and 10 kHz released."""
     if reset:
-        return {1e4: held(folder, "xh.xdut.xopen.xsw")[0]}, figures["ibias_held_ua"][-1]
-    return released(folder), figures["ibias_released_ua"][-1]
+        return {1e4: held(run, SWITCH)[0]}
+    return released(run)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cobias.noise", description="Bias-current noise at a fixed code.")
-    parser.add_argument("--code", required=True)
-    parser.add_argument("--reset", default="0")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--rs", type=float, default=1400)
+    parser = argparse.ArgumentParser(prog="python3 -m cobias.noise", description=__doc__)
+    parser.add_argument("folder", help="the output folder of signoff sim")
+    parser.add_argument("--reset", default="0", help="1 for the loop opened by reset, 0 for the loop closed")
     args = parser.parse_args(argv)
     try:
-        if not args.code.isdigit() or not 0 <= int(args.code) <= 255:
-            raise ValueError(f"CODE is a whole number from 0 to 255, not {args.code!r}")
         if args.reset not in ("0", "1"):
-            raise ValueError(f"RESET is 0 (loop closed) or 1 (held by reset), not {args.reset!r}")
-        chosen = spice.corner(args.corner, args.temp, args.vdd)
-        noise, current = run(int(args.code), args.reset == "1", chosen, args.rs)
-    except (ValueError, spice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    state = "held by reset (the switch's own term left out)" if args.reset == "1" else "loop closed"
-    print(f"code {args.code} at {chosen}, {args.rs:g} Ohm, {state}: {current:.2f} uA")
-    for frequency, value in sorted(noise.items()):
-        print(f"noise at {frequency / 1e3:g} kHz = {value * 1e12:.3f} pA/rtHz")
+            raise NoiseError(f"RESET is 0 (loop closed) or 1 (held by reset), not {args.reset!r}")
+        results = [(run, noise(run, args.reset == "1")) for run in runs(args.folder)]
+    except NoiseError as error:
+        print(f"error: {error}")
+        return 1
+    state = "held by reset, the switch's own term left out" if args.reset == "1" else "loop closed"
+    for run, spectrum in results:
+        print(f"{run.name}, {state}:")
+        for frequency, value in sorted(spectrum.items()):
+            print(f"  noise at {frequency / 1e3:g} kHz = {value * 1e12:.3f} pA/rtHz")
     return 0
 
 

@@ -4,10 +4,14 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
-from . import spice
-from .ngshared import Ngspice
+from .ngshared import Ngspice, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "cobias.toml"
+CORNERS = ROOT / "crossings" / "cobias_process.toml"
 
 TARGET_MV = 420.0
 BITS = 8
@@ -64,13 +68,12 @@ def worse(*errors):
 
 
 def deck(header, netlist, rs, code):
-    root = spice.ROOT
     return "\n".join([
         "* cobias trim search",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        f".include {root / 'circuits' / 'cobias.spice'}",
-        f".include {root / 'benches' / 'harness.spice'}",
+        f".include {ROOT / 'circuits' / 'cobias.spice'}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
         f".param rs={rs:g} code={code} held=1",
         # The extracted core, finger by finger, needs more than the default 100 Newton iterations for some
         # mismatch samples at ss_cold, where the operating point otherwise falls back to a transient one.
@@ -157,12 +160,57 @@ def trim(header, netlist, rs, folder):
     }
 
 
+# ONE-SAMPLE RUNS OUTSIDE SIGN-OFF
+def corners(path=CORNERS):
+    """Corner entries by name, from a configuration and the files it includes."""
+    table = tomllib.loads(Path(path).read_text())
+    included = table.get("include", [])
+    found = {}
+    for name in [included] if isinstance(included, str) else included:
+        found |= corners(ROOT / name)
+    return found | {entry["name"]: entry for entry in table.get("corner", [])}
+
+
+def header(corner="tt", temp=None, vdd=None, vddl=None, seed=None):
+    """Models and conditions for one run at a corner of the kit's own, through ngspice's .lib of the kit."""
+    known = corners()
+    if corner not in known:
+        raise ValueError(f"unknown corner {corner!r}: use one of {', '.join(known)}")
+    entry = known[corner]
+    if "res" in entry or "cap" in entry:
+        raise ValueError(f"{corner} moves the passives apart from the transistors, which the kit's sections do not: "
+                         f"run it with signoff sim signoff/cobias.toml trim --corner {corner}")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.exists():
+        raise ValueError(f"the kit's model library {library} is missing: set PDK_ROOT")
+    if seed is not None and seed < 1:
+        raise ValueError("a seed is 1 or more")
+    params = dict(entry.get("params", {}))
+    if vddl is not None:
+        params["vddl"] = vddl
+    lines = [f'.lib "{library}" {entry["process"]}' + "_mm" * (seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {entry['temp'] if temp is None else temp:g}", f".param vdd={entry['vdd'] if vdd is None else vdd:g}"]
+    lines += [f".param {name}={value:g}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def schematics(folder):
+    """A netlist of the leaf cells' schematics, as the sign-off configuration names them."""
+    library = tomllib.loads(CONFIG.read_text())["library"]
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join(f".include {ROOT / library['schematic'].replace('{cell}', name)}\n" for name in library["cells"]))
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cobias.trim", description="Trim the bias current for 420 mV across a sensor.")
     parser.add_argument("--rs", type=float, default=float(os.environ.get("SIGNOFF_RS", 1400)), help="sensor resistance, Ohm")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vddl", type=float)
     parser.add_argument("--seed", type=int, help="a mismatch sample (1 or more)")
     parser.add_argument("--out", help="run folder")
     args = parser.parse_args(argv)
@@ -170,20 +218,22 @@ def main(argv=None):
         if not 500 <= args.rs <= 5000:
             raise ValueError(f"a sensor of {args.rs:g} Ohm is outside 500 to 5000 Ohm")
         if "SIGNOFF_HEADER" in os.environ:
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            header_path, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
             folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         else:
-            if args.seed is not None and args.seed < 1:
-                raise ValueError("a seed is 1 or more")
-            chosen = spice.corner(args.corner, args.temp, args.vdd)
-            folder = Path(args.out or spice.ROOT / "build" / "trim" / f"{chosen.name}_rs{args.rs:g}_seed{args.seed or 0}")
+            text = header(args.corner, args.temp, args.vdd, args.vddl, args.seed)
+            name = "_".join([args.corner] + [f"{key}{value:g}" for key, value in
+                                             (("temp", args.temp), ("vdd", args.vdd), ("vddl", args.vddl)) if value is not None])
+            folder = Path(args.out or ROOT / "build" / "trim" / f"{name}_rs{args.rs:g}_seed{args.seed or 0}")
             folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(spice.header(chosen, args.seed))
-            netlist = spice.cells_netlist(folder)
-            print(f"trim at {chosen}, rs {args.rs:g} Ohm" + f", mismatch sample {args.seed}" * (args.seed is not None))
-        result = trim(header, netlist, args.rs, folder)
-    except (ValueError, spice.SimulationError, TrimError) as error:
+            header_path = folder / "header.spice"
+            header_path.write_text(text)
+            netlist = schematics(folder)
+            print(f"trim at {args.corner}, rs {args.rs:g} Ohm, leaf cells from their schematics"
+                  + f", mismatch sample {args.seed}" * (args.seed is not None))
+            print(text.rstrip())
+        result = trim(header_path, netlist, args.rs, folder)
+    except (ValueError, SimulationError, TrimError) as error:
         print(f"error: {error}")
         return 1
     for name, value in result.items():

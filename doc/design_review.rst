@@ -49,7 +49,8 @@ says whether that has run.
        with 20 pF.
      - noise_10k margin, noise_1k stretch
      - MCS at L = 2 um and W/L 1000, CAC = 60 pF, alpha with Cgs and Cgb in the model.
-     - Noise bench at every corner, run in CI. Row model_noise waits for the model.
+     - Noise bench at every corner, and the model bench's row model_noise (model within 0.02 % of
+       the transistors at 10 kHz on the extracted core at every corner). Both run in CI.
    * - 6
      - A bench reading v(IOUT)/Rs counts the sensor's own 3.4 to 3.8 pA/rtHz.
      - noise rows fail by the bench
@@ -67,7 +68,9 @@ says whether that has run.
        settle bench that starts from an operating point.
      - planted faults could escape
      - DAC bit 6 built with the width of bit 5, and settle powering up from 0 V in both orders.
-     - The RESET fault is a [[fault]] on row settle, run in CI. The DAC fault waits for the model.
+     - Both are [[fault]] entries, run in CI: RESET on row settle, the DAC on row span_high (452 uA
+       at tt). tests/test_trimyield.py applies the DAC patch to a copy and the model's trim yield
+       falls from 100 % to 77.7 %.
    * - 9
      - A 10 us RESET pulse after a code change from 48 to 184 (1.05 kOhm) leaves about 4 % of the
        step, and CAC then holds that error for seconds. The trim bench starts from a settled
@@ -139,7 +142,13 @@ cases that failed, and how each is now covered:
      - false comment, leakage budget off by orders of magnitude
      - The comment gives the pair alone (2.6e12 Ohm at ff_hot) and what HOLD sees in the macro
        (1.1e11 Ohm at ff_hot, 1.1e14 at tt, 2.9e15 at ss_cold, from an .ac at 1 nHz).
-     - pseudores_r block bench. The leakage drift and the RESET refresh interval wait for the model.
+     - pseudores_r block bench, and the model bench's drift table at every corner for both sensors,
+       with a released transient and a 1 fA leak onto HOLD at tt and ff_hot. Run in CI. The runs put
+       HOLD's resistance at 1.16e11 Ohm at ff_hot (mostly the off reset switch; the pair alone is
+       about 4e12), 1.16e14 at tt and 7.4e15 at ss_cold with gmin at 1e-20, where the 2.9e15 above
+       was limited by gmin. The worst corner for a 10 fA leak is ff_hot, not the cold one, because
+       its drift is fastest (6.4 and 10.3 uV/s per fA). The
+       datasheet takes the refresh interval from the shortest time over all corners.
    * - 15
      - The extracted core's devices are renumbered, so a deck reading a core device by name fails on
        the layout.

@@ -1,9 +1,9 @@
-import cmath
 import math
 
 import pytest
 
 from cobias import loopgain
+from conftest import CASES, errors, run_deck
 
 
 def write(path, gain, start=1e-3, stop=1e9, per_decade=40):
@@ -102,8 +102,8 @@ def test_post_script_fails_without_its_files(tmp_path, capsys):
 
 
 def run_known(tmp_path, **params):
-    from cobias import spice
-    spice.run(spice.ROOT / "tests" / "cases" / "tian_known.sp", spice.corner("tt"), tmp_path, params)
+    log = run_deck(CASES / "tian_known.sp", tmp_path, **params)
+    assert not errors(log), errors(log)[0]
     return [loopgain.margin(*loopgain.read(tmp_path / f"loop_{name}.txt"), starts_below=True) for name in ("tia", "gate")]
 
 

@@ -3,15 +3,15 @@ import shutil
 
 import pytest
 
-from cobias import noiseterms, spice
+from cobias import noise, noiseterms
+from conftest import CASES, figure, run_deck
 
-CASES = spice.ROOT / "tests" / "cases"
 KT4_OVER_3K = 4 * 1.380649e-23 * 300.15 / 3000
 
 
 def run_case(tmp_path, **params):
-    log = spice.run(CASES / "noise_resistor.sp", spice.corner("tt"), tmp_path, params)
-    return spice.values(log)["in_pa"][-1], tmp_path / "released.raw"
+    log = run_deck(CASES / "noise_resistor.sp", tmp_path, **params)
+    return figure(log, "in_pa"), tmp_path / "released.raw"
 
 
 def test_lone_3k_resistor_at_27c_gives_2p35_pa(tmp_path):
@@ -92,3 +92,18 @@ def test_post_script_fails_without_its_files(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("error:")
     shutil.copy(CASES / "held_switch_spectrum.txt", tmp_path / "held.raw")
     assert noiseterms.main([str(tmp_path), "--held"]) == 1
+
+
+def test_make_noise_reads_the_held_run_without_the_switch(tmp_path, capsys):
+    run = tmp_path / "spec" / "noise_held" / "tt_fixed_255.0_rs_1400.0"
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "held_switch_spectrum.txt", run / "held.raw")
+    assert noise.main([str(tmp_path), "--reset", "1"]) == 0
+    assert "noise at 10 kHz = 7.000 pA/rtHz" in capsys.readouterr().out
+    assert noise.main([str(tmp_path), "--reset", "0"]) == 1
+    assert "released.raw is missing" in capsys.readouterr().out
+
+
+def test_make_noise_fails_without_a_run(tmp_path, capsys):
+    assert noise.main([str(tmp_path), "--reset", "1"]) == 1
+    assert "no run of the noise_held bench" in capsys.readouterr().out

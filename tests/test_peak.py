@@ -1,13 +1,12 @@
 import pytest
 
-from cobias import spice
+from conftest import CASES, errors, figure, run_deck
 
-CASE = spice.ROOT / "tests" / "cases" / "peak_known.sp"
+CASE = CASES / "peak_known.sp"
 
 
 def excursion(tmp_path, **params):
-    log = spice.run(CASE, spice.corner("tt"), tmp_path, params)
-    return spice.values(log)["excursion"][-1]
+    return figure(run_deck(CASE, tmp_path, **params), "excursion")
 
 
 def test_a_deeper_fall_is_the_peak(tmp_path):
@@ -24,6 +23,6 @@ def test_the_window_leaves_the_spike_out(tmp_path):
 
 def test_a_missing_vector_fails(tmp_path):
     broken = tmp_path / "broken.sp"
-    broken.write_text(CASE.read_text().replace("v(signal)", "v(nowhere)").replace("../../benches", str(spice.ROOT / "benches")))
-    with pytest.raises(spice.SimulationError):
-        spice.run(broken, spice.corner("tt"), tmp_path / "run")
+    broken.write_text(CASE.read_text().replace("v(signal)", "v(nowhere)").replace("../../benches", str(CASES.parent.parent / "benches")))
+    log = run_deck(broken, tmp_path / "run")
+    assert errors(log) and "excursion =" not in log

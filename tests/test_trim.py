@@ -7,7 +7,7 @@ import pytest
 
 from cobias import trim
 
-ROOT = trim.spice.ROOT
+ROOT = trim.ROOT
 
 
 def linear(offset, lsb):
@@ -71,17 +71,87 @@ def run_trim(tmp_path, header, netlist):
     return subprocess.run([sys.executable, "-m", "cobias.trim"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
-def test_garbled_netlist_fails_with_a_clear_error(tmp_path):
+def conditions(tmp_path):
+    """A header with the conditions and no models: the netlist fails before any device is needed."""
     header = tmp_path / "header.spice"
-    header.write_text(trim.spice.header(trim.spice.corner("tt")))
-    done = run_trim(tmp_path, header, ROOT / "tests" / "cases" / "garbled_cells.spice")
+    header.write_text(".temp 27\n.param vdd=5 vddl=1.8\n")
+    return header
+
+
+def test_garbled_netlist_fails_with_a_clear_error(tmp_path):
+    done = run_trim(tmp_path, conditions(tmp_path), ROOT / "tests" / "cases" / "garbled_cells.spice")
     assert done.returncode == 1
     assert done.stdout.startswith("error: ngspice failed") and "code =" not in done.stdout
 
 
 def test_missing_netlist_fails_with_a_clear_error(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(trim.spice.header(trim.spice.corner("tt")))
-    done = run_trim(tmp_path, header, tmp_path / "absent.spice")
+    done = run_trim(tmp_path, conditions(tmp_path), tmp_path / "absent.spice")
     assert done.returncode == 1
-    assert done.stdout.startswith("error:") and "code =" not in done.stdout
+    assert done.stdout.startswith("error:") and "absent.spice" in done.stdout and "code =" not in done.stdout
+
+
+# ONE-SAMPLE HEADER
+def test_header_of_a_mismatch_sample_at_a_bare_process():
+    lines = trim.header("ff", temp=85, vdd=4.5, seed=7).split("\n")
+    assert lines[0].endswith('/sky130A/libs.tech/combined/sky130.lib.spice" ff_mm') and lines[0].startswith('.lib "')
+    assert lines[1:6] == [".option seed=7", ".temp 85", ".param vdd=4.5", ".param vddl=1.8", ""]
+
+
+def test_header_without_a_seed_takes_the_plain_section_and_the_corner_conditions():
+    lines = trim.header("tt", vddl=1.62).split("\n")
+    assert lines[0].endswith(" tt") and not any("seed" in line for line in lines)
+    assert lines[1:4] == [".temp 27", ".param vdd=5", ".param vddl=1.62"]
+
+
+def test_unknown_corner_fails_clearly():
+    with pytest.raises(ValueError, match="unknown corner 'nokit'"):
+        trim.header("nokit")
+
+
+def test_a_corner_with_swapped_passives_is_sent_to_the_sign_off_command():
+    with pytest.raises(ValueError, match="signoff sim signoff/cobias.toml trim --corner ss_cold"):
+        trim.header("ss_cold")
+    with pytest.raises(ValueError, match="seed is 1 or more"):
+        trim.header("tt", seed=0)
+
+
+def test_wrong_corner_on_the_command_line(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "cobias.trim", "--corner", "ff_hot", "--out", str(tmp_path)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and done.stdout.startswith("error: ff_hot moves the passives")
+
+
+# SHARED NGSPICE
+# libngspice holds one circuit a process, so each case runs in its own.
+def shared(tmp_path, deck, *commands):
+    (tmp_path / "case.sp").write_text(deck)
+    script = ("import sys\nfrom cobias.ngshared import Ngspice, SimulationError\nspice = Ngspice()\ntry:\n"
+              f"    spice.source({str(tmp_path / 'case.sp')!r})\n"
+              + "".join(f"    spice.command({command!r})\n" for command in commands)
+              + "    print('v(a) =', spice.value('v(a)'))\nexcept SimulationError as error:\n    print(f'failed: {error}')\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+DIVIDER = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.end\n"
+
+
+def test_shared_ngspice_reads_a_good_operating_point(tmp_path):
+    assert shared(tmp_path, DIVIDER, "op") == "v(a) = 2.0"
+
+
+def test_shared_ngspice_fails_on_a_failed_operating_point(tmp_path):
+    singular = DIVIDER.replace("V1 a 0 2", "V1 a 0 2\nV2 a 0 3")
+    assert shared(tmp_path, singular, "op").startswith("failed: ngspice failed on 'op': Error")
+
+
+def test_shared_ngspice_fails_on_an_undefined_parameter(tmp_path):
+    assert shared(tmp_path, DIVIDER.replace("V1 a 0 2", "V1 a 0 {nothere}")).startswith("failed: ngspice failed on 'source")
+
+
+def test_shared_ngspice_fails_on_a_vector_that_does_not_exist(tmp_path):
+    assert shared(tmp_path, DIVIDER, "op", "let x = v(nowhere)*2").startswith("failed: ngspice failed on 'let")
+    (tmp_path / "other").mkdir()
+    assert shared(tmp_path / "other", DIVIDER).startswith("failed: ngspice has no real vector v(a)")

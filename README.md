@@ -54,6 +54,7 @@ The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The se
 
 ## Results
 
+<!-- Results: written by make datasheet from the last sign-off run. Do not edit by hand. -->
 Figures from `.ci/run` on a clean clone on 2026-12-22, whose `make signoff` ran `signoff run signoff/cobias_core.toml` (SIGNOFF PASS) and then `signoff run signoff/cobias.toml` (SIGNOFF OPEN: the model's row is not built and the level shifter's gate-source row is unmet, both listed in signoff/pending). Worst over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, 0 C, res and cap high) and ff_hot (5.5 V, 85 C, res and cap low). In the macro's rows the core is simulated from its extraction and the DAC, the level shifters and the reset switch from their schematics, which the sign-off command reports as "met on the schematic".
 
 | Row | Limit | Worst | Where | Netlist |
@@ -81,7 +82,9 @@ Figures from `.ci/run` on a clean clone on 2026-12-22, whose `make signoff` ran 
 | Core area | at most 0.15 mm2 | 0.0955 mm2 | | layout |
 | Model noise against transistors | within 15 % | not built | | |
 
-The level shifter's gate-source row is recorded as out of reach: at VDDH = 5.5 V every 5 V device with a rail-to-rail gate already holds 5.5 V at rest, and any charge an edge moves past a rail adds to it (doc/attempts). The crossings, five pairings of transistors, passives, supply and temperature off the locked corners, are in doc/crossings.md. The open items are listed in signoff/pending, and the design failures met on the way in doc/failures.md. doc/design_review.rst keeps the reviews with the run that covers each finding.
+<!-- End of the results written by make datasheet. -->
+
+doc/datasheet.md gives every row at each corner, with the pins, the power-up and trim sequences and the model's plots. The crossings, five pairings of transistors, passives, supply and temperature off the sign-off corners, are in doc/crossings.md. The open items are listed in signoff/pending, the design failures met on the way in doc/failures.md, and doc/design_review.rst keeps the reviews with the run that covers each finding.
 
 ## Layout
 
@@ -97,15 +100,22 @@ The replica's mismatch against MCS is the main open risk of the layout. In 30 sc
 
 ```
 make sim CORNER=ss TEMP=85 VDDH=4.5   # the whole macro on transistors: codes 0 and 255 after power-up
-make check                            # the tests, then make signoff (both configurations, on the drawn core)
-make layout                           # build/layout/cobias_core.gds from the Magic scripts
+make noise CODE=255 RESET=1           # bias-current noise at a code, loop opened by reset (RESET=0 closed)
+make trim RS=1750 CORNER=ff SEED=7    # trim one sensor; prints the code and the sensor drop before and after
+make model CORNER=tt                  # the model bench at one corner, with its model.json
+make block BENCH=dac_transfer         # one block bench of signoff/cobias.toml
 make extract CORNER=tt                # extract the core, then the noise bench on it
+make check                            # the tests, then make signoff (both configurations, on the drawn core)
+make datasheet                        # doc/datasheet.md, its plots and the results above, from the last make signoff
+make layout                           # build/layout/cobias_core.gds from the Magic scripts
 make crossings                        # the five crossings, outside CI, into doc/crossings.md
 make layout-png                       # doc/layout.png from the GDS, with KLayout
 ```
 
-`make noise CODE=255 RESET=1` prints the bias-current noise at a code with the loop opened by reset, and `make trim RS=1750 CORNER=ff SEED=7` trims one sensor in one ngspice run and prints the code and the sensor drop before and after. CORNER takes tt, ss, ff, sf, fs or a sign-off corner (tt, ss_cold, ff_hot). Block benches are [[bench]] entries of signoff/cobias.toml and run with `signoff sim signoff/cobias.toml ls_switch --corner tt`. The core's block benches read its schematic devices by name and run with `--schematic`.
+The simulation targets run `signoff sim` on crossings/cobias_process.toml, which adds the bare process corners ss, ff, sf and fs (5 V, 27 C, typical passives, VDDL 1.8 V) to the sign-off corners tt, ss_cold and ff_hot. TEMP, VDDH and VDDL change the corner's conditions, and a comma makes a sweep (TEMP=0,85). `signoff sim` holds every row of the bench to the conditions run, also a row stated at tt only, and exits with 1 when one is missed. JOBS sets its cores.
+
+`make trim` at ss_cold or ff_hot runs the trim bench through `signoff sim`, because only the sign-off command swaps the kit's passives against the transistors. There SEED=7 gives two mismatch samples (seeds 70001 and 70002). At every other corner cobias/trim.py runs on its own, in one ngspice with the leaf cells' schematics and at most one mismatch sample. The core's block benches read its schematic devices by name, so `make block` runs them with `--schematic`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with libngspice, the sky130A PDK under PDK_ROOT, Magic and Netgen for the layout, KLayout's Python module ($PYTHON_EXE) for the layout plot, GNU make and Python 3.11 with pytest. The model and the datasheet will add numpy, scipy and matplotlib when they are built. .ci/run installs what is used and runs `make check`.
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with libngspice, the sky130A PDK under PDK_ROOT, Magic and Netgen for the layout, KLayout's Python module ($PYTHON_EXE) for the layout plot, GNU make and Python 3.11 with pytest, numpy and scipy (the model and the trim yield). `make datasheet` also needs matplotlib for its plots, which CI does not draw. .ci/run installs what is used and runs `make check`.

@@ -50,7 +50,7 @@ Each entry is a failure we met while building the macro, with its cause and the 
 
 **Metal3 beside the Miller capacitors.** The X2 via landings under the XM5 gates and the ON riser beside the capacitors were 1.0 to 1.3 um from the MIM layer, which keeps 1.34 um from unrelated metal3 (capm.11). The X2 bar moved up and the three risers moved right.
 
-**Feedback resistor in LVS.** Magic extracts the generator's 2.85 um bar as sky130_fd_pr__res_high_po_2p85, and netgen treats it as another device than the schematic's sky130_fd_pr__res_high_po with w = 2.85, so LVS failed on RFB alone. The schematic now names res_high_po_2p85. The kit's combined models define that cell as res_high_po at w = 2.85, so RFB still gives 3002 Ohm at tt (100 uA, `python3 -m cobias.spice` on a lone bar) and the same 2.35 pA/rtHz of noise at 27 C.
+**Feedback resistor in LVS.** Magic extracts the generator's 2.85 um bar as sky130_fd_pr__res_high_po_2p85, and netgen treats it as another device than the schematic's sky130_fd_pr__res_high_po with w = 2.85, so LVS failed on RFB alone. The schematic now names res_high_po_2p85. The kit's combined models define that cell as res_high_po at w = 2.85, so RFB still gives 3002 Ohm at tt (100 uA on a lone bar, run with the project's former runner cobias/spice.py) and the same 2.35 pA/rtHz of noise at 27 C.
 
 **Vias on the generator's diffusion strips.** The MOS generator draws each source and drain as a 0.23 um metal1 strip, narrower than a via1 with its enclosure, and the first source row had 912 via.5a errors in Magic. The strips are widened to 0.33 um under the vias. The diode links of the replica and the dummies also missed the gate bar on the end strips by 0.05 um, so the bar now spans all six strips.
 
@@ -61,4 +61,16 @@ Each entry is a failure we met while building the macro, with its cause and the 
 **DAC block benches with their own include.** A deck that includes circuits/cobias_dac.spice got the DAC's helper subcircuits (leg and sink) twice under `signoff sim`: the command drops the deck's copy of the cell but keeps its helpers, and supplies them again with the cell. ngspice then failed on the sink's parameters. The DAC benches include circuits/cobias.spice, whose subcircuits are no cells, and take the DAC from the command.
 
 **Magic timestamps.** The core script rewrote every cell in memory, including the op-amp's and pseudo-resistor's cells that their own scripts had written moments before. When those scripts crossed a second boundary, Magic reported writing out-of-date timestamps, which `make layout` takes for an error. The core script now writes only its own cells.
+
+**Model without the drain's feedback.** The first model divided the gate-held MCS noise by 1 + T alone and read about 5 % high in the MCS term. The drain drives the gate back through Cgd, a local loop around MCS that the gate-held noise run does not have. The model bench now measures k = (CAC + Cg)/(CAC + Cg with IOUT held) at the ports (1.04 to 1.06) and divides the MCS and op-amp terms by k(1 + T) as well.
+
+**Equation (2) as printed.** With 4kT/RFB taken whole, the RFB term is 7 to 11 % high over the corners (2.35 against 2.16 pA/rtHz at tt), because T is only 6.5 to 14. The model keeps the factor |T/(1 + T)|^2, and the bench prints the error of the printed form apart (paper_error_pct, 5.6 to 7.8 %).
+
+**DAC block runs without HSPICE compatibility.** Run without `ngbehavior=hsa`, the DAC legs came out with a 12.7 uA fixed leg and bits 2 to 7 about 10 % high at tt, and the mirror search found code 144 instead of 175. The kit's subcircuits take their parameters differently in the two modes. Every run folder of the model bench now gets the same start-up lines as the sign-off command's runs.
+
+**Seed and mismatch switch.** ngspice keeps the first `.option seed` of a deck but the last `.param`, so a header's own seed would have overridden a sample's. The DAC's sampled runs put the seed before the header and `MC_MM_SWITCH=1` after it, and a test shows that a header seed does not change sample 1.
+
+**RP at low gmin.** With gmin at 1e-20, every operating point at ss_cold fell back to a transient one, and the search returned codes 224 and 255, because RP's middle node and the idle DAC stacks see less than 1e-16 S. The RP runs add rshunt = 1e18 (1e-18 S from every node to ground), 0.74 % of RP's conductance at ss_cold, and fail above 1 %. The shunt stalled the released transient at a DAC stack ("Timestep too small", then 26 minutes), so the transients run without it and stop with an error when they end early. Their largest step is a 400th of the run, because at a 40th the level shifter failed at the release edge.
+
+**Leak check below meas resolution.** meas keeps seven digits, which hid the 1 fA difference between the two released transients. Both are written with wrdata and differenced in Python. ngspice's warnings on stderr also broke a figure line once, so the two streams go to separate files.
 
