@@ -59,7 +59,8 @@ def rfb_term(rfb_ohm, temperature_k, loop):
 
 def opamp_term(gm_s, input_v2, share, loop, miller=1.0):
     """gm^2 vn^2 r^2 / |k (1 + T)|^2. The op-amp's input noise vn moves S, and through CAC and Cgs the gate with it,
-    so only the share r = (Cgd + Cgb + Cpar) / Ctotal of it stays across gate and source."""
+    so only the share r = (Cgd + Cpar) / Ctotal of it stays across gate and source. MCS has its well on S, so Cgb moves
+    with S like Cgs. The bench measures r at the ports."""
     return gm_s ** 2 * input_v2 * share ** 2 / np.abs(miller * (1 + loop)) ** 2
 
 
