@@ -141,9 +141,46 @@ def test_a_core_without_rfb_fails():
         modelbench.assign(*modelbench.core_devices(text))
 
 
+# NOISE SPECTRUM CASE
+# Per-device terms at 1 kHz and 10 kHz in A/rtHz, written as ngspice's ASCII raw file: MCS (x0, x1), RFB (x4),
+# an op-amp device (x9), RP (x7), a bench resistor, and a DAC switch whose channel term the kit makes nan.
+MCS0 = "onoise.m.xh.xdut.xcore.x0.msky130_fd_pr__pfet_g5v0d10v5"
+MCS1 = "onoise.m.xh.xdut.xcore.x1.msky130_fd_pr__pfet_g5v0d10v5"
+OPAMP = "onoise.m.xh.xdut.xcore.x9.msky130_fd_pr__nfet_g5v0d10v5"
+RP = "onoise.m.xh.xdut.xcore.x7.msky130_fd_pr__pfet_g5v0d10v5"
+SWITCH = "onoise.m.xh.xdut.xdac.xb1.xs.msky130_fd_pr__nfet_g5v0d10v5"
+SPECTRUM = [
+    ("inoise_spectrum", 1.0, 1.0),
+    (MCS0, 1e-12, 3e-13), (MCS0 + ".id", 6e-13, 3e-13), (MCS0 + ".1overf", 8e-13, 0.0),
+    (MCS1, 0.0, 4e-13), (MCS1 + ".id", 0.0, 4e-13),
+    ("onoise_r.xh.xdut.xcore.x4.x0.rbody", 1.2e-12, 1.2e-12), ("onoise_r.xh.xdut.xcore.x4.x0.rbody_thermal", 1.2e-12, 1.2e-12),
+    ("onoise_r.xh.xdut.xcore.x4.x0.rhead", 5e-13, 5e-13), ("onoise_r.xh.xdut.xcore.x4.x0.rhead_thermal", 5e-13, 5e-13),
+    (OPAMP, 2e-13, 1e-13), (OPAMP + ".id", 2e-13, 1e-13),
+    (RP, 3e-14, 0.0), (RP + ".id", 3e-14, 0.0),
+    ("onoise_r.xh.xpins.rvref", 2e-14, 2e-14), ("onoise_r.xh.xpins.rvref_thermal", 2e-14, 2e-14),
+    (SWITCH, math.nan, math.nan), (SWITCH + ".id", math.nan, math.nan),
+    ("onoise_spectrum", 1.65266451526013e-12, 1.396567220007687e-12),
+]
+
+
+def noise_raw(path):
+    names = ["frequency"] + [name for name, *_ in SPECTRUM]
+    lines = ["Title: * model grouping case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 2", "Variables:", "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names[1:], 1)]
+    lines.append("Values:")
+    for point, frequency in enumerate((1e3, 1e4)):
+        values = [frequency] + [entry[1 + point] for entry in SPECTRUM]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" if math.isfinite(value) else "\tnan" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_noise_terms_are_summed_by_group(tmp_path):
     groups = modelbench.assign(*modelbench.core_devices((CASES / "model_core.spice").read_text()))
-    frequencies, noise, total = modelbench.grouped_noise(CASES / "model_noise.raw", groups)
+    spectrum = noise_raw(tmp_path / "noise.raw")
+    frequencies, noise, total = modelbench.grouped_noise(spectrum, groups)
     assert list(frequencies) == [1e3, 1e4]
     assert noise["mcs"] == pytest.approx([1e-12, 5e-13])
     assert noise["rfb"] == pytest.approx([1.3e-12, 1.3e-12])
@@ -151,7 +188,7 @@ def test_noise_terms_are_summed_by_group(tmp_path):
     assert noise["rp"] == pytest.approx([3e-14, 0], abs=1e-20)
     assert noise["other"] == pytest.approx([2e-14, 2e-14])
 
-    text = (CASES / "model_noise.raw").read_text()
+    text = spectrum.read_text()
     garbled = tmp_path / "short.raw"
     garbled.write_text(text.rsplit("\n\t", 3)[0] + "\n")
     with pytest.raises(modelbench.BenchError):
