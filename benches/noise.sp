@@ -1,7 +1,10 @@
 * cobias bias-current noise, loop closed, 400 uA into 1.4 kOhm
 .include ../circuits/cobias.spice
 .include harness.spice
-.param rs=1400 held=1 code=184
+.param rs=1400 held=1 code=184 decade_points=1 start_hz=1k stop_hz=10k
+.csparam decade_points={decade_points}
+.csparam start_hz={start_hz}
+.csparam stop_hz={stop_hz}
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
@@ -44,7 +47,7 @@ set rails_vddh = vddh
 
 * The post script sums the per-device terms and checks them against the total.
 set filetype=ascii
-noise v(isense) vnoise_in dec 1 1k 10k 1
+noise v(isense) vnoise_in dec $&decade_points $&start_hz $&stop_hz 1
 setplot previous
 write released.raw
 .endc

@@ -30,6 +30,7 @@ SAMPLES = 20
 TRANSIENT_CORNERS = ("tt", "ff_hot")
 GROUPS = ("mcs", "rfb", "opamp", "rp", "other")
 OTHER_LIMIT = 0.1
+NOISE_SWEEP = {"decade_points": 10, "start_hz": 10, "stop_hz": 1e6}  # the noise bench, from 10 Hz to 1 MHz
 
 
 class BenchError(RuntimeError):
@@ -38,7 +39,7 @@ class BenchError(RuntimeError):
 
 # RUNS
 def deck(name, header, netlist, params=None):
-    """A deck of benches/model with the corner's models and cells after its title line, its own includes made
+    """A deck of benches/model, or the noise bench, with the corner's models and cells after its title line, its own includes made
     absolute so that it runs from its run folder, and any parameters given last so that they win."""
     source = DECKS / name
     if not source.exists():
@@ -478,7 +479,7 @@ def main(argv=None):
                                      rs_ohm == NOISE_RS_OHM)
             points.append(point)
             curves[rs_ohm] = curve
-        released = simulate(folder / "noise", deck("noise.sp", header, netlist), ["released.raw"])
+        released = simulate(folder / "noise", deck("../noise.sp", header, netlist, NOISE_SWEEP), ["released.raw"])
         if figure(released, "code", folder / "noise") != points[0]["code"]:
             raise BenchError(f"the noise run found code {released['code']:g}, the port runs {points[0]['code']}")
         noise = noise_comparison(points[0], curves[NOISE_RS_OHM], folder / "point_1400" / "held.raw",
