@@ -1,4 +1,4 @@
-* cobias missing pins: IREF open, VREF open and IREF arriving late, 1 ms after power-up
+* cobias missing pins: IREF open, VREF open and IREF arriving late, 1 ms after a 10 us supply ramp
 .include ../circuits/cobias.spice
 .include harness.spice
 .param rs=1400 code=184

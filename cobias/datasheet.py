@@ -652,7 +652,8 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         "",
         "## Power-up and trim",
         "",
-        "- Power up with RESET high, in either supply order, with VREF and IREF present.",
+        "- Power up with RESET high, in either supply order, with VREF and IREF present. With VREF open or IREF "
+        "missing, the sensor current can exceed 5 uA during a supply ramp and for a short time after a fast one.",
         "- Hold RESET high for at least 50 us after power-up and after every change of the trim code. A shorter pulse "
         "leaves an error in the current that the coupling capacitor then holds for seconds.",
         "- Release RESET. The current is within 0.5 % of its held value 20 us later.",
