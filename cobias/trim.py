@@ -23,7 +23,13 @@ SETTLE_S = 20e-6
 WINDOW_S = 10.0
 CAC_F = 60e-12
 GMIN_S = 1e-18
-RSHUNT_OHM = 1e18
+# The held reads need no released gate, and at ff and 0 C the operating point found from scratch fails at
+# gmin 1e-18 and converges at 1e-16 (the drop moves by under 1 nV).
+HELD_GMIN_S = 1e-16
+
+# Production trim conditions, and the ends of the operating range at which a held code is read
+PRODUCTION = {"temp": 27.0, "vdd": 5.0, "vddl": 1.8}
+OPERATING = [{"temp": temp, "vdd": vdd, "vddl": vddl} for temp in (0.0, 85.0) for vdd, vddl in ((4.5, 1.62), (5.5, 1.98))]
 
 
 class TrimError(RuntimeError):
@@ -69,7 +75,7 @@ def worse(*errors):
     return max(errors, key=abs)
 
 
-def deck(header, netlist, rs, code):
+def deck(header, netlist, rs, code, gmin=GMIN_S):
     return "\n".join([
         "* cobias trim search",
         f".include {Path(header).resolve()}",
@@ -83,7 +89,7 @@ def deck(header, netlist, rs, code):
         # node, down to the shunt. RP's middle node sees little more than that step under reset when cold, and
         # that pass failed for some samples at gmin 1e-16 without a shunt. With the shunt no smaller than gmin,
         # the last pass repeats a converged step. Its 1e-18 S moves the released gate by under 1 uV.
-        f".option gmin={GMIN_S:g} rshunt={RSHUNT_OHM:g} method=gear itl1=500",
+        f".option gmin={gmin:g} rshunt={1 / gmin:g} method=gear itl1=500",
         "VDDH vddh 0 {vdd}",
         "VDDL vddl 0 {vddl}",
         f"Vrstctl rstctl 0 pwl(0 {{held}} {RELEASE_S:g} {{held}} {RELEASE_S + 1e-9:g} 0)",
@@ -100,13 +106,14 @@ def deck(header, netlist, rs, code):
 class Bench:
     """The macro in one ngspice, with the sensor rs on IOUT."""
 
-    def __init__(self, header, netlist, rs, folder):
+    def __init__(self, header, netlist, rs, folder, gmin=GMIN_S):
         self.rs, self.folder = rs, Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / "trim.sp"
-        path.write_text(deck(header, netlist, rs, nominal_code(rs)))
+        path.write_text(deck(header, netlist, rs, nominal_code(rs), gmin))
         self.ngspice = Ngspice()
         self.operating_points = 0
+        self.conditions = {}
         try:
             self.ngspice.source(path)
         finally:
@@ -118,7 +125,13 @@ class Bench:
     def _set(self, code, held):
         self.ngspice.command(f"alterparam code = {code}")
         self.ngspice.command(f"alterparam held = {held}")
+        for name in ("vdd", "vddl"):
+            if name in self.conditions:
+                self.ngspice.command(f"alterparam {name} = {self.conditions[name]:g}")
         self.ngspice.command("reset")
+        # reset takes the temperature back to the header's .temp
+        if "temp" in self.conditions:
+            self.ngspice.command(f"option temp = {self.conditions['temp']:g}")
 
     def held_drop(self, code):
         """Sensor drop in mV at a code, under reset."""
@@ -164,6 +177,29 @@ def trim(header, netlist, rs, folder):
         "code": code, "held_drop_mv": held, "held_error_mv": held - TARGET_MV, "codes_tried": len(tried),
         "error_tran_mv": errors["tran"], "error_op_mv": errors["op"], "error_mv": worse_error, "dgate_mv": gate,
     }
+
+
+def held(header, netlist, rs, folder):
+    """The production trim at 27 C, 5.0 V and 1.8 V, with the code then held and the drop read at each end of the
+    operating range. The process, passives and mismatch are the header's."""
+    bench = Bench(header, netlist, rs, folder, HELD_GMIN_S)
+    try:
+        bench.conditions = dict(PRODUCTION)
+        code, trimmed, _ = search(bench.held_drop)
+        reads = []
+        for conditions in OPERATING:
+            bench.conditions = dict(conditions)
+            drop = bench.held_drop(code)
+            if not math.isfinite(drop):
+                raise TrimError(f"the held drop at {conditions} is {drop!r}")
+            reads.append((conditions, drop))
+    finally:
+        bench.save()
+    result = {"code": code, "trimmed_error_mv": trimmed - TARGET_MV}
+    for conditions, drop in reads:
+        result[f"error_{conditions['temp']:g}c_{conditions['vdd']:g}v_mv".replace(".", "p")] = drop - TARGET_MV
+    result["error_mv"] = worse(*(drop - TARGET_MV for _, drop in reads))
+    return result
 
 
 # ONE-SAMPLE RUNS OUTSIDE SIGN-OFF
@@ -219,6 +255,8 @@ def main(argv=None):
     parser.add_argument("--vddl", type=float)
     parser.add_argument("--seed", type=int, help="a mismatch sample (1 or more)")
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--held", action="store_true", help="trim at 27 C, 5.0 V and 1.8 V, then hold the code and read "
+                        "the drop at 0 and 85 C with each end of the supplies")
     args = parser.parse_args(argv)
     try:
         if not 500 <= args.rs <= 5000:
@@ -238,10 +276,16 @@ def main(argv=None):
             print(f"trim at {args.corner}, rs {args.rs:g} Ohm, leaf cells from their schematics"
                   + f", mismatch sample {args.seed}" * (args.seed is not None))
             print(text.rstrip())
-        result = trim(header_path, netlist, args.rs, folder)
+        result = (held if args.held else trim)(header_path, netlist, args.rs, folder)
     except (ValueError, SimulationError, TrimError) as error:
         print(f"error: {error}")
         return 1
+    if args.held:
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"trimmed at 27 C, 5.0 V and 1.8 V: code {result['code']}, {TARGET_MV + result['trimmed_error_mv']:.2f} mV; "
+              f"held, worst {TARGET_MV + result['error_mv']:.2f} mV over 0 and 85 C and the supply ends")
+        return 0
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"before trim: code {result['pretrim_code']}, sensor drop {result['pretrim_drop_mv']:.2f} mV")

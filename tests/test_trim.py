@@ -184,3 +184,64 @@ def test_shared_ngspice_fails_on_a_vector_that_does_not_exist(tmp_path):
     assert shared(tmp_path, DIVIDER, "op", "let x = v(nowhere)*2").startswith("failed: ngspice failed on 'let")
     (tmp_path / "other").mkdir()
     assert shared(tmp_path / "other", DIVIDER).startswith("failed: ngspice has no real vector v(a)")
+
+
+# CODE HELD OVER TEMPERATURE AND SUPPLY
+class FakeNgspice:
+    """A macro whose drop is 250 mV + 1 mV a code, 2 mV/V of VDDH, plus an offset at each temperature. The header
+    stands at 85 C and 4.5 V, so a trim that kept the header's conditions would find another code."""
+
+    def __init__(self, offsets):
+        self.offsets, self.log = offsets, ""
+        self.params = {"code": 0, "vdd": 4.5, "vddl": 1.62}
+        self.temp = 85.0
+
+    def source(self, path):
+        pass
+
+    def command(self, line):
+        if line == "reset":
+            self.temp = 85.0
+        elif line.startswith("alterparam"):
+            name, value = line.split()[1], line.split()[-1]
+            self.params[name] = float(value)
+        elif line.startswith("option temp"):
+            self.temp = float(line.split()[-1])
+
+    def value(self, name):
+        assert name == "v(isense)"
+        drop = 250 + self.params["code"] + 2 * (self.params["vdd"] - 5.0) + self.offsets[self.temp]
+        return drop / 1050 / 1000
+
+
+def held_with(monkeypatch, tmp_path, offsets):
+    monkeypatch.setattr(trim, "Ngspice", lambda: FakeNgspice(offsets))
+    return trim.held("header.spice", "cells.spice", 1050, tmp_path)
+
+
+def test_held_code_is_trimmed_at_27_c_and_5_v(monkeypatch, tmp_path):
+    result = held_with(monkeypatch, tmp_path, {27.0: 0.0, 0.0: -3.1, 85.0: 2.2})
+    assert result["code"] == 170 and result["trimmed_error_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_held_reads_each_end_of_the_range(monkeypatch, tmp_path):
+    result = held_with(monkeypatch, tmp_path, {27.0: 0.0, 0.0: -3.1, 85.0: 2.2})
+    assert result["error_0c_4p5v_mv"] == pytest.approx(-4.1)
+    assert result["error_0c_5p5v_mv"] == pytest.approx(-2.1)
+    assert result["error_85c_4p5v_mv"] == pytest.approx(1.2)
+    assert result["error_85c_5p5v_mv"] == pytest.approx(3.2)
+
+
+def test_held_error_is_the_worst_read_in_both_orders(monkeypatch, tmp_path):
+    assert held_with(monkeypatch, tmp_path, {27.0: 0.0, 0.0: -3.1, 85.0: 2.2})["error_mv"] == pytest.approx(-4.1)
+    assert held_with(monkeypatch, tmp_path, {27.0: 0.0, 0.0: -1.0, 85.0: 4.0})["error_mv"] == pytest.approx(5.0)
+
+
+def test_held_read_that_is_not_a_number_fails(monkeypatch, tmp_path):
+    with pytest.raises(trim.TrimError):
+        held_with(monkeypatch, tmp_path, {27.0: 0.0, 0.0: -1.0, 85.0: math.nan})
+
+
+def test_held_deck_converges_with_its_own_gmin_and_a_matching_shunt():
+    found = options(trim.deck("header.spice", "cells.spice", 1050, 184, trim.HELD_GMIN_S))
+    assert float(found["gmin"]) == trim.HELD_GMIN_S and float(found["rshunt"]) == 1 / trim.HELD_GMIN_S
