@@ -1,12 +1,10 @@
 .subckt cobias_dac VSS IREF NBIAS OUT D7 D6 D5 D4 D3 D2 D1 D0
 
 * REFERENCE DIODE
-* Four op-amp bias units, 2.5 uA each from the 10 uA pin current. The op-amp mirrors NBIAS with
-* the same unit, so these sizes are fixed.
-XMR1 IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2 ; op-amp bias unit
-XMR2 IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
-XMR3 IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
-XMR4 IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=3 as=3 pd=11.2 ps=11.2
+* 136 unit stacks, the same device as every leg, so each unit carries IREF / 136 = 73.5 nA over
+* process and temperature. The op-amp's 5/2 um bias units mirror NBIAS, so their current moves
+* against IREF by the few percent that a single 2 um gate differs from the stack.
+XREF IREF IREF VSS cobias_dac_sink units=136 fingers=136
 
 * NBIAS
 * NBIAS carries the diode voltage through a short strap. A useful low-pass against the op-amp's
