@@ -4,7 +4,10 @@
 * 136 unit stacks, the same device as every leg, so each unit carries IREF / 136 = 73.5 nA over
 * process and temperature. The op-amp's 5/2 um bias units mirror NBIAS, so their current moves
 * against IREF by the few percent that a single 2 um gate differs from the stack.
-XREF IREF IREF VSS cobias_dac_sink units=136 fingers=136
+* The layout holds the units in two blocks of 68, below and above the legs, whose inner nodes
+* are not joined. LVS does not merge series chains, so each block is its own instance here.
+XREFA IREF IREF VSS cobias_dac_sink units=68 fingers=68 ; below the legs
+XREFB IREF IREF VSS cobias_dac_sink units=68 fingers=68 ; above the legs
 
 * NBIAS
 * NBIAS carries the diode voltage through a short strap. A useful low-pass against the op-amp's

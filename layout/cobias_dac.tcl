@@ -92,7 +92,6 @@ proc build {} {
     set unit_bottom [device unit_bottom $nmos {*}$stack topc 0 botc 1]
     set dummy_top [device dummy_top $nmos {*}$stack topc 1 botc 0 viasrc 0 viadrn 0]
     set dummy_bottom [device dummy_bottom $nmos {*}$stack topc 0 botc 1 viasrc 0 viadrn 0]
-    set diode [device diode $nmos w 5 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0]
     set switch [device switch $nmos w 1 l 0.5 nf 1 guard 0 topc 0 botc 1]
     set strap [device strap res_high_po_0p69 l 1.2 guard 0]
 
@@ -110,13 +109,12 @@ proc build {} {
     }
     set width [expr {$left(8) + 30.06 + 0.4 + 0.29}]
     set ring_right [expr {$width - 0.29}]
-    set center_x [expr {$left(4) + 15.03}]
 
     # ROWS
-    # 46 rows of units in six blocks between tap rows (7, 8, 8 | 8, 8, 7 rows), a dummy row at
-    # the top and the bottom, and the reference diode in the centre, above the middle tap row.
-    # Blocks A to C have their contact row at the top and D to F at the bottom, so the two
-    # halves mirror each other.
+    # 62 rows of units in eight blocks between tap rows (8 | 7, 8, 8 | 8, 8, 7 | 8 rows) and a
+    # dummy row at the top and the bottom. The reference diode fills the two outer blocks and
+    # the legs the six between them. The lower four blocks have their contact row at the top
+    # and the upper four at the bottom, so the two halves mirror each other.
     # Between blocks the contact row's diffusion keeps 0.6 um to the tap (licon.9 with the
     # p-implant) and the next block's diffusion 0.37 um (diff/tap.15b).
     set contact_gap 0.6
@@ -125,53 +123,92 @@ proc build {} {
     set low_tap 12.1
     set dummy_y [expr {$low_tap + 0.29 + $contact_gap}]
     set y [expr {$dummy_y + 2.89}]
-    for {set r 0} {$r < 46} {incr r} {
+    set rows 62
+    for {set r 0} {$r < $rows} {incr r} {
         set row_y($r) $y
         set kind($r) plain
-        if {$r in {6 14 22}} {
+        if {$r in {7 14 22 30}} {
             set kind($r) top
-        } elseif {$r in {23 31 39}} {
+        } elseif {$r in {31 39 47 54}} {
             set kind($r) bottom
         }
-        if {$r in {6 14 30 38}} {
+        if {$r in {7 14 22 38 46 53}} {
             set y [expr {$y + $block_step}]
-        } elseif {$r == 22} {
-            set y [expr {$y + 2.42 + $contact_gap + 0.29 + $plain_gap + 2.58 + 0.74}]
+        } elseif {$r == 30} {
+            set y [expr {$y + 2.42 + $contact_gap + 0.29 + $contact_gap}]
         } else {
             set y [expr {$y + 2.72}]
         }
     }
-    set top_dummy_y [expr {$row_y(45) + 2.89}]
+    set last_row [expr {$rows - 1}]
+    set top_dummy_y [expr {$row_y($last_row) + 2.89}]
     set top_tap [expr {$top_dummy_y + 2.42 + $contact_gap}]
-    set center_y [expr {($row_y(22) + 2.42 + $row_y(23)) / 2.0}]
-    set blocks {{0 6} {7 14} {15 22} {23 30} {31 38} {39 45}}
+    set center_y [expr {($row_y(30) + 2.42 + $row_y(31)) / 2.0}]
+    set blocks {{0 7} {8 14} {15 22} {23 30} {31 38} {39 46} {47 53} {54 61}}
 
     # LEGS
-    # Each entry is a leg, its first row and its last row in the column. The fixed leg (F) and
-    # bit 7 fill whole columns, bit 6 and bit 5 are centred, and both halves of each leg mirror
-    # about the centre of the array. Bits 4 to 0 are single groups in column 4, beside the
-    # channel that takes their drains. Column 4 leaves rows 7, 15 and 30 empty: each is at the
-    # end of its block away from the contact row, so no gate loses its contact.
+    # Each entry is a leg, its first row and its last row in the column. The reference (R) fills
+    # the outer blocks, the fixed leg (F) and bit 7 fill whole columns between them, bit 6 and
+    # bit 5 are centred, and both halves of each leg mirror about the centre of the array.
+    # Bits 4 to 0 are single groups in column 4, beside the channel that takes their drains.
+    # Empty slots sit at the end of a block away from its contact row, so no gate loses its
+    # contact: rows 15, 23 and 38 of column 4, and the outer rows of the reference in columns
+    # 0, 1, 7 and 8, which leave 68 units in each of its blocks.
     # The fixed leg has 156 units against the schematic's 156.46, so its current is 0.3 % low,
     # which LVS takes within its 1 % on width.
-    set side {{F 0 6} {B6 7 38} {F 39 45}}
-    set inner {{B7 0 5} {F 6 14} {B5 15 30} {F 31 39} {B7 40 45}}
-    set legs(0) {{F 0 45}}
-    set legs(1) {{B7 0 45}}
+    set side {{R 0 7} {F 8 14} {B6 15 46} {F 47 53} {R 54 61}}
+    set inner {{R 0 7} {B7 8 13} {F 14 22} {B5 23 38} {F 39 47} {B7 48 53} {R 54 61}}
+    set legs(0) {{R 1 7} {F 8 53} {R 54 60}}
+    set legs(1) {{R 1 7} {B7 8 53} {R 54 60}}
     set legs(2) $side
     set legs(3) $inner
-    set legs(4) {{B7 0 5} {B3 6 14} {B2 16 19} {B1 20 21} {B0 22 22} {B4 23 39} {B7 40 45}}
+    set legs(4) {{R 0 7} {B7 8 13} {B3 14 22} {B2 24 27} {B1 28 29} {B0 30 30} {B4 31 47} {B7 48 53}
+        {R 54 61}}
     set legs(5) $inner
     set legs(6) $side
-    set legs(7) {{B7 0 45}}
-    set legs(8) {{F 0 45}}
-    set empty {7 15 30}
+    set legs(7) $legs(1)
+    set legs(8) $legs(0)
+    for {set c 0} {$c < 9} {incr c} {
+        set empty($c) {}
+    }
+    foreach c {0 1 7 8} {
+        set empty($c) [list 0 $last_row]
+    }
+    set empty(4) {15 23 38}
+
+    # UNIT COUNTS
+    # Every slot but the empty ones must hold exactly one unit, and each leg its schematic's
+    # units. A group may span an empty slot.
+    set expected {R 136 F 156 B7 128 B6 64 B5 32 B4 16 B3 8 B2 4 B1 2 B0 1}
+    for {set c 0} {$c < 9} {incr c} {
+        set slots {}
+        foreach group $legs($c) {
+            lassign $group leg first last
+            for {set r $first} {$r <= $last} {incr r} {
+                if {$r ni $empty($c)} {
+                    lappend slots $r
+                    dict incr count $leg
+                }
+            }
+        }
+        for {set r 0} {$r < $rows} {incr r} {
+            set held [llength [lsearch -all -exact $slots $r]]
+            if {$held != ($r in $empty($c) ? 0 : 1)} {
+                error "column $c holds $held units in row $r"
+            }
+        }
+    }
+    dict for {leg units} $expected {
+        if {[dict get $count $leg] != $units} {
+            error "leg $leg has [dict get $count $leg] units, not $units"
+        }
+    }
 
     # UNITS
     for {set c 0} {$c < 9} {incr c} {
         set x [expr {$left($c) + 15.03}]
-        for {set r 0} {$r < 46} {incr r} {
-            if {$c == 4 && $r in $empty} {
+        for {set r 0} {$r < $rows} {incr r} {
+            if {$r in $empty($c)} {
                 continue
             }
             switch $kind($r) {
@@ -190,7 +227,7 @@ proc build {} {
         lassign $block first last
         for {set c 0} {$c < 9} {incr c} {
             for {set r $first} {$r < $last} {incr r} {
-                if {$c == 4 && ($r in $empty || ($r + 1) in $empty)} {
+                if {$r in $empty($c) || ($r + 1) in $empty($c)} {
                     continue
                 }
                 set y1 [expr {$row_y($r) + 2.52}]
@@ -208,10 +245,10 @@ proc build {} {
     # left edge of the array.
     set iref_x 0.9
     set bars {}
-    foreach r {6 14 22} {
+    foreach r {7 14 22 30} {
         lappend bars [expr {$row_y($r) + 2.61}]
     }
-    foreach r {23 31 39} {
+    foreach r {31 39 47 54} {
         lappend bars [expr {$row_y($r) - 0.36}]
     }
     foreach bar $bars {
@@ -222,8 +259,14 @@ proc build {} {
     # TAP ROWS AND RING
     set below [expr {2.42 + $contact_gap}]
     set above [expr {-$contact_gap - 0.29}]
-    set tap_rows [list $low_tap [expr {$row_y(6) + $below}] [expr {$row_y(14) + $below}] \
-        [expr {$row_y(22) + $below}] [expr {$row_y(31) + $above}] [expr {$row_y(39) + $above}] $top_tap]
+    set tap_rows [list $low_tap]
+    foreach r {7 14 22 30} {
+        lappend tap_rows [expr {$row_y($r) + $below}]
+    }
+    foreach r {39 47 54} {
+        lappend tap_rows [expr {$row_y($r) + $above}]
+    }
+    lappend tap_rows $top_tap
     foreach tap $tap_rows {
         tap_row 0 $width $tap
     }
@@ -273,17 +316,22 @@ proc build {} {
     # BUSES
     # Thirteen metal2 tracks a bus, node 0 (the drain) to node 12 (S12), 0.4 um apart, each with
     # a via on that strip of every column it joins. Lower buses run upwards from their first
-    # track and their mirrors above the centre run downwards.
-    set low [expr {$row_y(0) + 0.3}]
+    # track and their mirrors above the centre run downwards. The reference's node 0 carries the
+    # diode current, so it goes on in metal2 to the IREF line rather than through the bars.
+    set reference [expr {$row_y(1) + 0.3}]
+    set low [expr {$row_y(8) + 0.3}]
     set buses [list \
+        [list R {0 1 2 3 4 5 6 7 8} $reference 1] \
         [list F {0 2 6 8} $low 1] \
         [list B7 {1 3 4 5 7} [expr {$low + 5.6}] 1] \
-        [list F {0 3 5 8} [expr {$row_y(6) + 0.7}] 1] \
-        [list B6 {2 6} [expr {$row_y(9) + 0.3}] 1] \
-        [list B5 {3 5} [expr {$row_y(15) + 0.6}] 1] \
+        [list F {0 3 5 8} [expr {$row_y(14) + 0.7}] 1] \
+        [list B6 {2 6} [expr {$row_y(17) + 0.3}] 1] \
+        [list B5 {3 5} [expr {$row_y(23) + 0.6}] 1] \
         [list F {0 2 6 8} [expr {2 * $center_y - $low}] -1] \
         [list B7 {1 3 4 5 7} [expr {2 * $center_y - $low - 5.6}] -1] \
-        [list F {0 3 5 8} [expr {2 * $center_y - $row_y(6) - 0.7}] -1]]
+        [list F {0 3 5 8} [expr {2 * $center_y - $row_y(14) - 0.7}] -1] \
+        [list R {0 1 2 3 4 5 6 7 8} [expr {2 * $center_y - $reference}] -1]]
+    set iref_tracks {}
     foreach bus $buses {
         lassign $bus leg columns start step
         for {set k 0} {$k < 13} {incr k} {
@@ -295,16 +343,24 @@ proc build {} {
                 via $sx $ty
                 lappend xs $sx
             }
+            if {$leg eq "R" && $k == 0} {
+                via $iref_x $ty
+                lappend xs $iref_x
+                lappend iref_tracks $ty
+            }
             rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$ty - 0.13}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.13}]
-            set track($leg,$k) $ty
+            if {![info exists track($leg,$k)]} {
+                set track($leg,$k) $ty
+            }
         }
     }
 
     # DRAIN CHANNELS
     # Each channel has room for five metal1 lines, and both are as wide so that the columns stay
-    # mirrored. Bits 4 to 0 leave column 4's strip 0 on a short metal2 stub into the left channel,
-    # and the node-0 tracks of bits 6 and 5 cross the right one.
+    # mirrored. Bits 4 to 0 leave column 4's strip 0 on a short metal2 stub into the left channel.
+    # The lowest node-0 tracks of bits 7, 6 and 5 and of the fixed leg cross the right one, whose
+    # lines pass the reference block in place of drops along the strips.
     set switch_y 6.8
     set leg_track_y 8.9
     set names {B7 B6 B5 B4 B3 B2 B1 B0}
@@ -314,11 +370,11 @@ proc build {} {
     set left_line [expr {[strip_x 3 13] + 0.165 + 0.27}]
     set right_line [expr {[strip_x 4 13] + 0.165 + 0.27}]
     set channel_lines [list \
-        B4 $left_line [expr {$row_y(25) + 0.6}] \
-        B3 [expr {$left_line + 0.4}] [expr {$row_y(12) + 0.6}] \
-        B2 [expr {$left_line + 0.8}] [expr {$row_y(17) + 1.2}] \
-        B1 [expr {$left_line + 1.2}] [expr {$row_y(20) + 1.2}] \
-        B0 [expr {$left_line + 1.6}] [expr {$row_y(22) + 1.2}]]
+        B4 $left_line [expr {$row_y(33) + 0.6}] \
+        B3 [expr {$left_line + 0.4}] [expr {$row_y(20) + 0.6}] \
+        B2 [expr {$left_line + 0.8}] [expr {$row_y(25) + 1.2}] \
+        B1 [expr {$left_line + 1.2}] [expr {$row_y(28) + 1.2}] \
+        B0 [expr {$left_line + 1.6}] [expr {$row_y(30) + 1.2}]]
     foreach {leg x y} $channel_lines {
         check_extent extent(4,$leg) $y "$leg stub"
         set sx [strip_x 4 0]
@@ -329,24 +385,13 @@ proc build {} {
         via $x $leg_y($leg)
         set drop($leg) $x
     }
-    foreach {leg x} [list B6 $right_line B5 [expr {$right_line + 0.4}]] {
+    foreach {leg x} [list B6 $right_line B5 [expr {$right_line + 0.4}] B7 [expr {$right_line + 0.8}]] {
         set y $track($leg,0)
         via $x $y
         rect metal1 [expr {$x - 0.13}] $leg_y($leg) [expr {$x + 0.13}] $y
         via $x $leg_y($leg)
         set drop($leg) $x
     }
-
-    # Bit 7 from strip 0 of columns 1 and 7
-    set drops {}
-    foreach c {1 7} {
-        set sx [strip_x $c 0]
-        rect metal1 [expr {$sx - 0.165}] $leg_y(B7) [expr {$sx + 0.165}] $row_y(0)
-        via $sx $leg_y(B7)
-        lappend drops $sx
-    }
-    set drop(B7) [lindex $drops 0]
-    set drop_b7_right [lindex $drops 1]
 
     # SWITCHES
     # One row under column 4: the drain strip rises to OUT, the source strip to its leg's track
@@ -365,9 +410,6 @@ proc build {} {
         rect metal1 [expr {$source - 0.13}] [expr {$switch_y + 0.5}] [expr {$source + 0.13}] $leg_y($leg)
         via $source $leg_y($leg)
         set xs [list $drop($leg) $source]
-        if {$leg eq "B7"} {
-            lappend xs $drop_b7_right
-        }
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$leg_y($leg) - 0.13}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$leg_y($leg) + 0.13}]
         set d_y [expr {0.85 + 0.7 * $bit}]
@@ -378,26 +420,14 @@ proc build {} {
     }
 
     # OUT
-    # The fixed leg's drain falls from strip 0 of column 8 onto the OUT track, and the pin
-    # leaves the bottom edge at x 159.5 to 161.5.
-    set sx [strip_x 8 0]
-    rect metal1 [expr {$sx - 0.165}] $out_y [expr {$sx + 0.165}] $row_y(0)
-    via $sx $out_y
-    rect metal2 [expr {$switch_x - 0.395 - 0.16}] [expr {$out_y - 0.2}] [expr {$sx + 0.16}] [expr {$out_y + 0.2}]
+    # The fixed leg's drain falls in the right channel onto the OUT track, and the pin leaves
+    # the bottom edge at x 159.5 to 161.5.
+    set x [expr {$right_line + 1.2}]
+    via $x $track(F,0)
+    rect metal1 [expr {$x - 0.13}] $out_y [expr {$x + 0.13}] $track(F,0)
+    via $x $out_y
+    rect metal2 [expr {$switch_x - 0.395 - 0.16}] [expr {$out_y - 0.2}] 161.5 [expr {$out_y + 0.2}]
     pin OUT 159.5 0 161.5 [expr {$out_y + 0.2}] 4
-
-    # REFERENCE DIODE
-    # Four single-finger devices turned on their side in the centre of column 4, on the tap row
-    # below them. The source strips meet the tap row and the drain strips and gate pads meet the
-    # IREF bar of block D, all in local interconnect.
-    set diode_y [expr {$row_y(22) + $below + 0.29 + $plain_gap + 1.29}]
-    for {set n 0} {$n < 4} {incr n} {
-        set dx [expr {$center_x + 5.78 * ($n - 1.5)}]
-        place $diode $dx $diode_y 90
-        rect locali [expr {$dx - 2.5}] [expr {$diode_y - 1.71}] [expr {$dx + 2.2}] [expr {$diode_y - 1.1}]
-        rect locali [expr {$dx - 2.5}] [expr {$diode_y + 1.1}] [expr {$dx + 2.705}] [expr {$diode_y + 1.84}]
-        rect locali [expr {$dx + 2.535}] [expr {$diode_y + 0.9}] [expr {$dx + 2.705}] [expr {$diode_y + 1.2}]
-    }
 
     # STRAP
     # XRN lies in the bottom left corner, between the IREF line and the NBIAS pin.
@@ -410,7 +440,8 @@ proc build {} {
     rect metal2 0 10.6 [expr {$strap_x + 1.76}] 11.1
 
     # IREF LINE
-    rect metal1 [expr {$iref_x - 0.2}] $strap_y [expr {$iref_x + 0.2}] [expr {[lindex $bars end] + 0.3}]
+    set iref_top [tcl::mathfunc::max {*}$bars {*}$iref_tracks]
+    rect metal1 [expr {$iref_x - 0.2}] $strap_y [expr {$iref_x + 0.2}] [expr {$iref_top + 0.3}]
 
     # PORTS
     pin VSS 0 18.0 1.0 18.5 1
@@ -428,7 +459,7 @@ proc build {} {
     drc catchup
     set errors [drc list count total]
     puts "cobias_dac: $errors DRC errors in Magic"
-    writeall force cobias_dac $unit $unit_top $unit_bottom $dummy_top $dummy_bottom $diode $switch $strap
+    writeall force cobias_dac $unit $unit_top $unit_bottom $dummy_top $dummy_bottom $switch $strap
     gds write cobias_dac.gds
     if {$errors != 0} {
         error "$errors DRC errors"
