@@ -564,7 +564,7 @@ def plots(folder, models_by_corner, trim_values, out):
         axis.axvline(-limit, color="black", linewidth=0.8)
         axis.axvline(limit, color="black", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    figure.supxlabel("sensor drop after trim less 420 mV (mV)", fontsize=10)
+    figure.supxlabel("sensor drop after trim less 420 mV, worst over 0 to 85 C for the transistors (mV)", fontsize=10)
     save(figure, "trim.png")
 
     # DRIFT
@@ -617,7 +617,9 @@ CAPTIONS = {
                  "at zero bias almost none of.",
     "transfer.png": "Bias current against trim code, from the model's transfer at each corner.",
     "loop.png": "TIA and gate loop gains at tt for both sensors, from the loop bench.",
-    "trim.png": "Trim error of the transistor runs (10 mismatch samples, 2 sensors, 3 corners) and of the model's sensors.",
+    "trim.png": "Sensor drop less 420 mV on transistors with the code trimmed at 27 C, 5.0 V and 1.8 V and held at 0 and "
+                "85 C and each end of the supplies (nominal and 5 mismatch samples, 2 sensors, 3 processes), and of the "
+                "model's sensors trimmed at each corner.",
     "drift.png": "Sensor drop moved by 1 fA of leakage onto HOLD against time after release, from the model.",
 }
 
@@ -657,8 +659,9 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         "- Hold RESET high for at least 50 us after power-up and after every change of the trim code. A shorter pulse "
         "leaves an error in the current that the coupling capacitor then holds for seconds.",
         "- Release RESET. The current is within 0.5 % of its held value 20 us later.",
-        "- The trim search runs with RESET high. Each step sets a code, waits 50 us and reads the sensor drop, and the "
-        "code whose drop is nearest 420 mV is kept.",
+        "- The trim search runs once in production, at 27 C with VDDH at 5.0 V and VDDL at 1.8 V, with RESET high. Each "
+        "step sets a code, waits 50 us and reads the sensor drop, and the code whose drop is nearest 420 mV is kept and "
+        "then held over 0 to 85 C and the whole supply range.",
         f"- In operation, pulse RESET high for 50 us at least every {duration(every)}. The gate of MCS keeps its level "
         "on the coupling capacitor, and leakage onto it, which the device models do not contain, moves the sensor drop. "
         f"The model's shortest time for {LEAK_FA} fA to move the drop by {QUARTER_WINDOW_MV:g} mV, a quarter of the 2 mV "
@@ -786,9 +789,9 @@ def main(argv=None):
         by_corner = models(args.model or args.build / "cobias" / "spec" / "model", run["corners"])
         readme_text = readme(_text(args.readme), run, core)
         args.out.mkdir(parents=True, exist_ok=True)
-        trims = [entry for entry in run["values"] if entry["row"] == "trim_error"]
+        trims = [entry for entry in run["values"] if entry["row"] in ("trim_held", "trim_held_mismatch")]
         if not trims:
-            raise DatasheetError("values.csv has no trim_error figures")
+            raise DatasheetError("values.csv has no trim_held figures")
         plotted = plots(run["folder"], by_corner, trims, args.out)
         model_folder = args.model or args.build / "cobias" / "spec" / "model"
         text = datasheet(run, core, model_folder, by_corner, refresh(by_corner), plotted)

@@ -29,7 +29,7 @@ Vout out_source 0 0.85
 Rout out_source out 1
 XDAC 0 iref nbias out d7 d6 d5 d4 d3 d2 d1 d0 cobias_dac
 
-* KLU solves each operating point of the extracted DAC (about 5,600 devices) in under a second
+* KLU solves each operating point of the extracted DAC (about 7,400 devices) in under a second
 * against 11 s with the default solver, to the same six digits. The bench has no .noise.
 .option klu
 
