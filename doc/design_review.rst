@@ -196,6 +196,12 @@ cases that failed, and how each is now covered:
      - Trim bench, 10 mismatch samples at each corner for both sensors, run in CI. 30 more samples
        (seeds 90001 to 90030) at 1.05, 1.3, 1.6 and 1.75 kOhm at ss_cold, run outside CI and recorded
        in doc/trim_samples.md.
+   * - 21
+     - The code trimmed at 27 C drifted 28 mV over 0 to 85 C, since the DAC's stacks did not track
+       the 5/2 um reference diode.
+     - trim missed by nine times its window
+     - Reference of unit stacks. MCS against the replica still drifts.
+     - trim_held rows (open), DAC tempco row.
 
 Released operating point
 ------------------------

@@ -107,3 +107,8 @@ benches/model/rp_hold.sp now sets HOLD's DC offset through a 1e30 H inductor and
 **MIM coupling in Magic's extraction.** Magic's extraction with the kit's deck counts the metal4 over metal3 above each MIM top plate as coupling between the plates, which the top plate screens in silicon. A lone 28.7 um unit extracts with 72.43 fF between its plates, so the core's extraction holds 2.61 pF too much from HOLD to FB (4.3 % of CAC) and 0.22 pF too much from X2 to OPOUT. This is a defect of the extraction deck, not of the layout. Every row that hangs on CAC holds on the plain extraction and on a copy without that coupling (mimcheck/strip.py, `make mimcheck`), so no row stays open for it. A row met only on the plain extraction would stay open in signoff/pending with a reason that starts with 'tool:'. The plain extraction lengthens the shortest 10 fA refresh interval from 4.86 to 5.09 s (ff_hot) and adds up to 0.35 degrees of gate margin. doc/mimcheck.md gives both sets of figures and the commands.
 
 **Mismatch samples at one corner.** The DAC's code-step row with `samples = 3` and no corner list ran its three samples at tt and nothing at ss_cold or ff_hot, while the spec check's corners item still passed with all three. The row now names its corners, which runs the samples at each of them.
+
+**Trim held over temperature.** The trim is run once in production, at 27 C, 5.0 V and 1.8 V, and the code is then held over 0 to 85 C, but every trim bench searched the code at the corner it judged. With the code held (trim_held), the drop moved by -7.8 to -9.9 mV at 0 C and +15.3 to +18.9 mV at 85 C at the three corners. The DAC's unit stacks of 13 series 2 um gates drifted by +617 to +847 ppm/K against the reference diode of four single 5/2 um devices. The diode is now made of 136 unit stacks, the same device as every leg, and the DAC's own tempco row gives 0.02 to 0.03 % over 0 to 85 C. What is left is MCS against the replica, +0.3 to +0.5 % from 27 to 85 C: MCS sits at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls about 90 mV as it warms, and both work near weak inversion at L = 2 um. Three attempts, each run with signoff sim trim_held on the core's extraction unless noted, nominal and 5 mismatch samples:
+- Reference of 136 unit stacks: worst +2.37 mV nominal and 3.27 mV over the samples (ss_cold, 1.75 kOhm), down from 18.9 mV. This is the design now.
+- Reference of 178 stacks of 17 gates, whose longer stacks give the DAC about -0.13 % at 85 C against the mirror's rise: 2.65 mV at ss_cold over the samples, at 1.7 times the reference's area.
+- A PMOS cascode (w = 125, l = 1, gate on VSS) under each MCS unit and under the replica, so that both see the same source-drain voltage, on the core's schematic (--schematic): 1.69 mV at ss_cold and 1.19 mV at tt over the samples, with noise, margins, settle, codestep, ripple and span met at tt. The drawn core does not have the cascodes yet, so both held rows stay open.
