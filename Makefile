@@ -63,11 +63,12 @@ datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks on their own, then every row of the macro on their extractions
+# The drawn blocks on their own, then every row of the macro on their extractions. A mismatch run of
+# the extracted DAC takes about 3 GB, so at most four of them run at once.
 signoff: layout
 	@status=0; \
 	signoff run signoff/cobias_core.toml || status=1; \
-	signoff run signoff/cobias_dac.toml || status=1; \
+	signoff run signoff/cobias_dac.toml -j 4 || status=1; \
 	signoff run signoff/cobias_ls.toml || status=1; \
 	signoff run signoff/cobias.toml || status=1; \
 	exit $$status
