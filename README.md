@@ -56,7 +56,7 @@ The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The se
 
 <!-- Results: written by make datasheet from the last sign-off run. Do not edit by hand. -->
 
-From `signoff run signoff/cobias.toml` (SIGNOFF OPEN), whose report.json was written on 2026-12-23 14:44 UTC, worst over the corners tt (5 V, 27 C, VDDL 1.8 V), ss_cold (ss, 4.5 V, 0 C, res and cap high, VDDL 1.62 V), ff_hot (ff, 5.5 V, 85 C, res and cap low, VDDL 1.98 V). The figures at each corner are in doc/datasheet.md.
+From `signoff run signoff/cobias.toml` (SIGNOFF OPEN), whose report.json was written on 2026-12-23 15:09 UTC, worst over the corners tt (5 V, 27 C, VDDL 1.8 V), ss_cold (ss, 4.5 V, 0 C, res and cap high, VDDL 1.62 V), ff_hot (ff, 5.5 V, 85 C, res and cap low, VDDL 1.98 V). The figures at each corner are in doc/datasheet.md.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ From `signoff run signoff/cobias.toml` (SIGNOFF OPEN), whose report.json was wri
 | Trim yield over 1000 sensors from 1.05 to 1.75 kOhm, from the model (reported) | none (reported) | 100 % |  | model | reported |
 | 1.05 kOhm stepped from code 48 to 184 under a 50 us RESET pulse: sensor drop 20 us after release against the settled point | at least -0.2, at most 0.2 mV | -0.08019 mV | ss_cold | extracted core | met |
 | Sensor drop less 420 mV over 0 to 85 C and the supply range, code trimmed at 27 C, 5.0 V and 1.8 V, 1.05 and 1.75 kOhm, on transistors | at least -2, at most 2 mV | 2.465 mV | ss_cold rs=1050 | extracted core | missed: unmet by 0.46 mV: with the code trimmed at 27 C, 5.0 V and 1.8 V and held, the drop is +2.46 mV off at 85 C (ss_cold, 1.05 kOhm, make signoff). The DAC keeps its ratio to IREF within 0.03 %, and what is left is MCS against the replica, +0.3 to +0.5 % from 27 to 85 C, because MCS sits at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls as it warms. Cascodes with their gates on VSS under MCS and the replica meet the row on the core's schematic (doc/failures.md), and the drawn core does not have them yet |
-| The same with 5 mismatch samples at every corner | at least -2, at most 2 mV | 2.605 mV | tt rs=1750 sample 4 | extracted core | missed: unmet by 0.60 mV (2.60 mV at tt, 1.75 kOhm, sample 4, and -2.14 mV at the other end, make signoff) for the same mirror drift as trim_held |
+| The same with 5 mismatch samples at every corner | at least -2, at most 2 mV | 3.449 mV | ss_cold rs=1750 sample 4 | extracted core | missed: unmet by 1.45 mV (3.45 mV at ss_cold, 1.75 kOhm, sample 4, and -2.14 mV at tt, 1.75 kOhm, sample 2, in .ci/run at f262ded) for the same mirror drift as trim_held |
 | Sensor current in the 1 ms from the end of a 10 us supply ramp with IREF open or arriving late, on transistors | at most 5 uA | 0.1948 uA | ff_hot | extracted core | met |
 | Sensor current in the 1 ms from the end of a 10 us supply ramp with VREF open, on transistors | at most 5 uA | 0.401 uA | ff_hot | extracted core | met |
 | Largest gate-source of any 5 V device in the level shifter at either input edge | at most 5.5 V | 5.514 V | ff_hot | schematic | missed, out of reach: unmet at ff_hot by 14 mV (5.5138 V on the extracted shifter, ls_switch bench, and 5.5168 V at the ff 5.5 V 0 C crossing): at VDDH 5.5 V a rail-to-rail gate already holds 5.5 V at rest, so any charge an edge moves past a rail exceeds the rating; three recorded attempts, best 4.5 mV |

@@ -109,6 +109,6 @@ benches/model/rp_hold.sp now sets HOLD's DC offset through a 1e30 H inductor and
 **Mismatch samples at one corner.** The DAC's code-step row with `samples = 3` and no corner list ran its three samples at tt and nothing at ss_cold or ff_hot, while the spec check's corners item still passed with all three. The row now names its corners, which runs the samples at each of them.
 
 **Trim held over temperature.** The trim is run once in production, at 27 C, 5.0 V and 1.8 V, and the code is then held over 0 to 85 C, but every trim bench searched the code at the corner it judged. With the code held (trim_held), the drop moved by -7.8 to -9.9 mV at 0 C and +15.3 to +18.9 mV at 85 C at the three corners. The DAC's unit stacks of 13 series 2 um gates drifted by +617 to +847 ppm/K against the reference diode of four single 5/2 um devices. The diode is now made of 136 unit stacks, the same device as every leg, and the DAC's own tempco row gives 0.02 to 0.03 % over 0 to 85 C. What is left is MCS against the replica, +0.3 to +0.5 % from 27 to 85 C: MCS sits at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls about 90 mV as it warms, and both work near weak inversion at L = 2 um. Three attempts, each run with signoff sim trim_held on the core's extraction unless noted, nominal and 5 mismatch samples:
-- Reference of 136 unit stacks: worst +2.37 mV nominal and 3.27 mV over the samples (ss_cold, 1.75 kOhm), down from 18.9 mV. Drawn as two chains of 68, it is the design now, and make signoff gives +2.46 mV nominal (ss_cold, 1.05 kOhm) and -2.14 to +2.60 mV over the samples (tt, 1.75 kOhm).
+- Reference of 136 unit stacks: worst +2.37 mV nominal and 3.27 mV over the samples (ss_cold, 1.75 kOhm), down from 18.9 mV. Drawn as two chains of 68, it is the design now, and .ci/run at f262ded gives +2.46 mV nominal (ss_cold, 1.05 kOhm) and -2.14 to +3.45 mV over the samples (1.75 kOhm, tt and ss_cold).
 - Reference of 178 stacks of 17 gates, whose longer stacks give the DAC about -0.13 % at 85 C against the mirror's rise: 2.65 mV at ss_cold over the samples, at 1.7 times the reference's area.
 - A PMOS cascode (w = 125, l = 1, gate on VSS) under each MCS unit and under the replica, so that both see the same source-drain voltage, on the core's schematic (--schematic): 1.69 mV at ss_cold and 1.19 mV at tt over the samples, with noise, margins, settle, codestep, ripple and span met at tt. The drawn core does not have the cascodes yet, so both held rows stay open.
