@@ -280,14 +280,12 @@ def main(argv=None):
     except (ValueError, SimulationError, TrimError) as error:
         print(f"error: {error}")
         return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.held:
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         print(f"trimmed at 27 C, 5.0 V and 1.8 V: code {result['code']}, {TARGET_MV + result['trimmed_error_mv']:.2f} mV; "
               f"held, worst {TARGET_MV + result['error_mv']:.2f} mV over 0 and 85 C and the supply ends")
         return 0
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"before trim: code {result['pretrim_code']}, sensor drop {result['pretrim_drop_mv']:.2f} mV")
     print(f"after trim: code {result['code']}, sensor drop {result['held_drop_mv']:.2f} mV held, "
           f"{TARGET_MV + result['error_tran_mv']:.2f} mV 20 us after release, {TARGET_MV + result['error_op_mv']:.2f} mV released and settled for 10 s (.op)")
