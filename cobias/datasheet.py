@@ -635,18 +635,21 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         "# cobias datasheet",
         "",
         "cobias is a SKY130 hard macro that biases a tunnelling-magnetoresistive sensor of 1.05 to 1.75 kOhm with a "
-        "trimmed, low-noise current. A 5 V PMOS current source (MCS) feeds the sensor. Its source is the virtual ground "
+        "trimmed, low-noise current. A 5 V PMOS current source (MCS) feeds the sensor through 16 cascodes with their "
+        "gates on VSS. Its source is the virtual ground "
         "of a transimpedance amplifier (TIA) that holds it at VREF and carries the whole bias current through a 3 kOhm "
         "feedback resistor, and the TIA output is AC-coupled through 60 pF back to the gate of MCS. The loop divides "
         "the noise of MCS by its gain, which leaves mostly the noise of the feedback resistor (\"A TMR sensing "
         "microsystem with an ultra-low-noise current bias and a 10-bit current DAC\", Section II.A, equations (1) "
         "and (2)).",
         "",
-        "The DC current is set apart from the loop. A 1:16 replica of MCS carries a fixed 11.5 uA plus an 8-bit DAC in "
+        "The DC current is set apart from the loop. A 1:16 replica of MCS, with a cascode of its own so that both see "
+        "the same source-drain voltage, carries a fixed 11.5 uA plus an 8-bit DAC in "
         "steps of 73.5 nA, so the nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The replica's "
-        "gate voltage reaches MCS through a pseudo-resistor, and RESET ties the two gates together. The core (MCS, the "
-        "replica, the op-amp, the feedback resistor, the coupling capacitor and the pseudo-resistor) is drawn, and the "
-        "DAC, the nine level shifters and the reset switch are schematics.",
+        "gate voltage reaches MCS through a pseudo-resistor, and RESET ties the two gates together. The core (MCS and "
+        "its cascodes, the replica, the op-amp, the feedback resistor, the coupling capacitor and the pseudo-resistor), "
+        "the DAC and the level shifter are drawn. The top cell, which places them with the reset switch, is drawn in "
+        "part.",
         "",
         "## Pins",
         "",
@@ -674,9 +677,9 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         f"Its report.json holds no date or commit. The file was written on {stamp(run['written'])}, and "
         f"{run['commit']}. The corners are {', '.join(run['corner_words'])}.",
         "",
-        "In the macro's rows the core is simulated from its extraction, and the DAC and the level shifters from their "
-        "schematics. The level shifter's own rows run it alone from its schematic, and the model's rows come from the "
-        "model bench. Each figure is the worst at its corner over the row's sensors and mismatch samples. A blank is a "
+        "In the macro's rows the core and the level shifters are simulated from their extractions, and the DAC from "
+        "its schematic, which LVS matches to the drawn DAC. The level shifter's own rows run it alone from its "
+        "extraction, and the model's rows come from the model bench. Each figure is the worst at its corner over the row's sensors and mismatch samples. A blank is a "
         "corner at which the row is not stated.",
         "",
         results_table(run["rows"], corners),

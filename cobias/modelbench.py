@@ -186,12 +186,15 @@ def pseudoresistor(ports, devices):
 
 
 def assign(ports, devices):
-    """{instance: group} for every device of the core. MCS is every pfet with its gate on GATE and a terminal on
-    IOUT, RFB the resistor between FB and S, RP the devices between VB and HOLD, and the op-amp the rest."""
+    """{instance: group} for every device of the core. MCS is every pfet with its gate on GATE and a channel terminal
+    on S or IOUT, with its cascodes, the pfets from IOUT with their gates on VSS. RFB is the resistor between FB and
+    S, RP the devices between VB and HOLD, and the op-amp the rest."""
     groups = {}
     rp = pseudoresistor(ports, devices)
     for name, (nets, kind) in devices.items():
-        if "pfet" in kind and len(nets) >= 3 and nets[1] == "gate" and "iout" in (nets[0], nets[2]):
+        channel = (nets[0], nets[2]) if len(nets) >= 3 else ()
+        if "pfet" in kind and channel and ((nets[1] == "gate" and {"s", "iout"} & set(channel))
+                                           or (nets[1] == "vss" and "iout" in channel)):
             groups[name] = "mcs"
         elif ("res" in kind or name.startswith("r")) and set(nets[:2]) == {"fb", "s"}:
             groups[name] = "rfb"

@@ -93,18 +93,25 @@ proc build {} {
     select top cell
     lassign [microns] - - ls_width ls_height
     load cobias_core
+    foreach name {VB GATE HOLD} {
+        box 0 0 0 0
+        findlabel $name
+        set core_pin($name) [microns]
+    }
     load cobias
     place cobias_core 0 0
 
     # RESET SWITCH
-    # In the box x 164.5-190.0, y 122.7-134.5, under the HOLD bar and the lower edge of CAC. Its
-    # p-well is isolated by a deep n-well on VREF, and the n-well ring around it overlaps the deep
+    # In the box the core leaves free right of its VB and GATE pads, under the HOLD bar and the
+    # lower edge of CAC. Its p-well is isolated by a deep n-well on VREF, and the n-well ring around it overlaps the deep
     # n-well by 0.4 um outside and 1.1 um inside. Nothing else in the macro has n-well within
     # 4.5 um of the deep n-well. The drain rises straight into the HOLD bar, and the source and
-    # body go to VB. The core's VB and GATE pads (metal2, x 162.5-164.5) are not in today's core,
-    # so the wires to them end at their rectangles.
+    # body go to VB. The switch and its wires are placed from the core's VB, GATE and HOLD pads.
+    lassign $core_pin(VB) - vb_low vb_right vb_high
+    lassign $core_pin(GATE) - gate_low gate_right gate_high
+    lassign $core_pin(HOLD) - hold_low - hold_high
     set switch_x 172.0
-    set switch_y 126.2
+    set switch_y [expr {$vb_low + 3.2}]
     place $switch $switch_x $switch_y
     set hole [list [expr {$switch_x - 1.64}] [expr {$switch_y - 1.885}] \
                    [expr {$switch_x + 1.64}] [expr {$switch_y + 1.885}]]
@@ -116,20 +123,20 @@ proc build {} {
 
     # Drain into HOLD
     set drain [expr {$switch_x + 0.395}]
-    set hold_y 127.68
+    set hold_y [expr {($hold_low + $hold_high) / 2.0}]
     strip_via $drain [expr {$switch_y + 0.155}] 0.94
     rect metal2 [expr {$drain - 0.13}] [expr {$switch_y + 0.155}] [expr {$drain + 0.13}] $hold_y
     stack $drain $hold_y 2 4
 
     # Source and body to VB
     set ring_x [expr {$switch_x - 1.065}]
-    set vb_y {123.0 124.0}
+    set vb_y [list $vb_low $vb_high]
     rect metal1 $ring_x $switch_y [expr {$switch_x - 0.28}] [expr {$switch_y + 0.3}]
     set vb_via [expr {$switch_y - 0.9}]
     rect metal1 [expr {$ring_x - 0.16}] [expr {$vb_via - 0.19}] [expr {$ring_x + 0.16}] [expr {$vb_via + 0.19}]
     rect via1 [expr {$ring_x - 0.13}] [expr {$vb_via - 0.13}] [expr {$ring_x + 0.13}] [expr {$vb_via + 0.13}]
     rect metal2 [expr {$ring_x - 0.19}] [lindex $vb_y 0] [expr {$ring_x + 0.19}] [expr {$vb_via + 0.19}]
-    rect metal2 164.5 [lindex $vb_y 0] [expr {$ring_x + 0.19}] [lindex $vb_y 1]
+    rect metal2 $vb_right [lindex $vb_y 0] [expr {$ring_x + 0.19}] [lindex $vb_y 1]
 
     # Gate down to RST5
     set rst_y [expr {$switch_y - 1.3}]
@@ -137,9 +144,9 @@ proc build {} {
     stack $switch_x $rst_y 1 4
 
     # GATE TO HOLD
-    # The core's GATE pad (metal2, x 162.5-164.5, y 125.5-126.5) meets the HOLD bar here.
-    rect metal2 164.5 125.5 166.0 126.5
-    rect metal2 165.2 125.5 166.0 $hold_y
+    # From the core's GATE pad to the HOLD bar
+    rect metal2 $gate_right $gate_low [expr {$gate_right + 1.5}] $gate_high
+    rect metal2 [expr {$gate_right + 0.7}] $gate_low [expr {$gate_right + 1.5}] $hold_y
     stack 165.6 $hold_y 2 4
 
     # SHIFTER ROW
@@ -159,7 +166,7 @@ proc build {} {
     set out_x [expr {$row_x + 8 * $ls_width + 10.09}]
     set rst_lift [expr {$row_y + $ls_height + 2.0}]
     set rst_column 135.5
-    set rst_band 120.8
+    set rst_band [expr {$vb_low - 2.2}]
     rect metal2 [expr {$out_x - 0.19}] [expr {$row_y + $ls_height}] [expr {$out_x + 0.19}] $rst_lift
     stack $out_x $rst_lift 2 4
     rect metal4 [expr {$out_x - 0.3}] [expr {$rst_lift - 0.3}] [expr {$rst_column + 0.3}] [expr {$rst_lift + 0.3}]

@@ -80,6 +80,7 @@ proc build {} {
     # The MOS generator takes the width of one finger, so an MCS unit of w = 125 and nf = 5 is
     # drawn as w = 25. Gate contacts sit on top only, which leaves the bottom free for the well tie.
     set unit [device unit pfet_g5v0d10v5 w 25 l 2 nf 5 topc 1 botc 0 viagb 100]
+    set cascode [device cascode pfet_g5v0d10v5 w 25 l 1 nf 5 topc 1 botc 0 viagb 0]
     set resistor [device rfb res_high_po_2p85 l 25.1 viagb 100]
     set capacitor [device cac cap_mim_m3_1 w 28.7 l 28.7 nx 6 ny 6 bconnect 1 tconnect 1]
 
@@ -100,9 +101,11 @@ proc build {} {
 
     # FLOORPLAN
     # The op-amp sits at the bottom with its pins facing a channel of five tracks, the source row
-    # above the channel, the pseudo-resistor above the replica, and CAC on top.
+    # above the channel, the cascode row on the source row, the pseudo-resistor above the replica's
+    # cascode, and CAC on top. The two rows' n-wells abut.
     set pitch 15.74
     set row_y [expr {$opamp_height + 32.81}]
+    set casc_y [expr {$row_y + 27.62}]
     set x0 6.87
     for {set i 0} {$i < 19} {incr i} {
         set x($i) [expr {$x0 + $i * $pitch}]
@@ -113,7 +116,7 @@ proc build {} {
     set vref_y [list [expr {$opamp_height + 8.0}] [expr {$opamp_height + 9.5}]]
     set vddh_y [list [expr {$opamp_height + 11.0}] [expr {$opamp_height + 13.0}]]
     set s_y [list [expr {$opamp_height + 14.5}] [expr {$opamp_height + 17.0}]]
-    set rp_y [expr {$row_y + 18.12}]
+    set rp_y [expr {$casc_y + 18.12}]
     set rfb_x [expr {$x(18) + 6.87 + 3.0 + 2.255}]
     set rfb_y [expr {$opamp_height + 29.3}]
     set cac_x [expr {$rfb_x + 1.405 - 94.68}]
@@ -121,22 +124,22 @@ proc build {} {
 
     # Sites of the macro's other blocks, which the top cell places in this frame. The DAC sits
     # under CAC with its top at dac_top, and the reset switch to the right of the VB and GATE pads.
-    set dac_site {3.0 137.5 304.0}
-    set dac_top 337.5
-    set switch_site {164.5 122.7 190.0 134.5}
+    set dac_site {3.0 165.12 304.0}
+    set dac_top 365.12
+    set switch_site {164.5 150.32 190.0 162.12}
     set pad_x {162.5 164.5}
-    set vb_pad_y {123.0 124.0}
-    set gate_pad_y {125.5 126.5}
+    set vb_pad_y {150.62 151.62}
+    set gate_pad_y {153.12 154.12}
     set hold_port_x {170.0 174.0}
 
-    # Substrate ties keep 0.43 um from every n-well. The left side of the ring round the source
-    # row sets the core's left edge, where the macro's pins meet the edge ports.
+    # Substrate ties keep 0.43 um from every n-well. The left side of the ring round the two rows
+    # sets the core's left edge, where the macro's pins meet the edge ports.
     set tie_width 0.5
     set tie_space 0.43
     set row_left [expr {$x(0) - 6.87}]
     set row_right [expr {$x(18) + 6.87}]
     set row_bottom [expr {$row_y - 13.81}]
-    set row_top [expr {$row_y + 13.81}]
+    set row_top [expr {$casc_y + 13.81}]
     set edge [expr {$row_left - $tie_space - $tie_width}]
 
     place cobias_opamp $opamp_x 0
@@ -145,7 +148,8 @@ proc build {} {
     # Dummy, 8 MCS, replica, 8 MCS, dummy, each in its own n-well island 2.0 um from the next.
     # In every unit the source strips (0, 2, 4) go to a metal2 strap in the lower half and the
     # drain strips (1, 3, 5) to one in the upper half, the five gate pads share a metal1 bar, and
-    # the source strips tie to the well ring.
+    # the source strips tie to the well ring. Each unit's drain strap meets its own cascode's
+    # source strap through a metal3 plate.
     # Strip and pad positions are those the generator draws for this unit, about its origin.
     set sources {-5.725 -1.145 3.435}
     set drains {-3.435 1.145 5.725}
@@ -168,20 +172,58 @@ proc build {} {
         rect metal2 [expr {$ux - 6.0}] [expr {$row_y + 0.8}] [expr {$ux + 6.0}] [expr {$row_y + 11.9}]
     }
 
-    # MCS
+    # CASCODE ROW
+    # A cascode over every unit, in the unit's n-well: sources (strips 0, 2, 4) to a metal2 strap
+    # in the lower half, drains (1, 3, 5) to one in the upper half, and the gate pads on a metal1
+    # bar. The ring of each cascode carries no metal, and the unit's ring ties the shared well.
+    set casc_sources {-3.225 -0.645 1.935}
+    set casc_drains {-1.935 0.645 3.225}
+    for {set i 0} {$i < 19} {incr i} {
+        set ux $x($i)
+        place $cascode $ux $casc_y
+        foreach strip $casc_sources {
+            set sx [expr {$ux + $strip}]
+            rect metal1 [expr {$sx - 0.165}] [expr {$casc_y - 12.25}] [expr {$sx + 0.165}] [expr {$casc_y - 1.25}]
+            rect via1 [expr {$sx - 0.13}] [expr {$casc_y - 12.2}] [expr {$sx + 0.13}] [expr {$casc_y - 1.3}]
+        }
+        foreach strip $casc_drains {
+            set dx [expr {$ux + $strip}]
+            rect metal1 [expr {$dx - 0.165}] [expr {$casc_y + 0.85}] [expr {$dx + 0.165}] [expr {$casc_y + 11.85}]
+            rect via1 [expr {$dx - 0.13}] [expr {$casc_y + 0.9}] [expr {$dx + 0.13}] [expr {$casc_y + 11.8}]
+        }
+        rect metal2 [expr {$ux - 3.5}] [expr {$casc_y - 12.3}] [expr {$ux + 3.5}] [expr {$casc_y - 1.2}]
+        rect metal2 [expr {$ux - 3.5}] [expr {$casc_y + 0.8}] [expr {$ux + 3.5}] [expr {$casc_y + 11.9}]
+        rect metal1 [expr {$ux - 3.34}] [expr {$casc_y + 12.525}] [expr {$ux + 3.34}] [expr {$casc_y + 12.815}]
+    }
+
+    # MCS, the replica and their cascodes
+    # Each metal3 plate joins a unit's drain strap to its cascode's source strap. The via2 cuts in
+    # the cascode row sit over the strips that carry no via1 in that half.
+    foreach i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
+        set ux $x($i)
+        rect via2 [expr {$ux - 0.8}] [expr {$row_y + 1.1}] [expr {$ux + 0.8}] [expr {$row_y + 11.6}]
+        rect via2 [expr {$ux + 0.245}] [expr {$casc_y - 12.0}] [expr {$ux + 1.045}] [expr {$casc_y - 1.5}]
+        rect metal3 [expr {$ux - 2.0}] [expr {$row_y + 0.8}] [expr {$ux + 2.0}] [expr {$casc_y - 1.2}]
+    }
     foreach i {1 2 3 4 5 6 7 8 10 11 12 13 14 15 16 17} {
         set ux $x($i)
         rect via2 [expr {$ux - 0.8}] [expr {$row_y - 12.0}] [expr {$ux + 0.8}] [expr {$row_y - 1.5}]
-        rect via2 [expr {$ux - 0.8}] [expr {$row_y + 1.1}] [expr {$ux + 0.8}] [expr {$row_y + 11.6}]
+        rect via2 [expr {$ux - 1.045}] [expr {$casc_y + 1.1}] [expr {$ux - 0.245}] [expr {$casc_y + 11.6}]
         if {$i != 8 && $i != 17} {
             set next [expr {$ux + $pitch}]
             rect metal2 [expr {$ux + 6.0}] [expr {$row_y - 12.3}] [expr {$next - 6.0}] [expr {$row_y - 1.2}]
-            rect metal2 [expr {$ux + 6.0}] [expr {$row_y + 0.8}] [expr {$next - 6.0}] [expr {$row_y + 11.9}]
             rect metal1 [expr {$ux + 5.84}] [expr {$row_y + 12.525}] [expr {$next - 5.84}] [expr {$row_y + 12.815}]
         }
     }
     rect metal3 [expr {$x(1) - 6.0}] [expr {$row_y - 12.3}] [expr {$x(17) + 6.0}] [expr {$row_y - 1.2}]
-    rect metal3 $edge [expr {$row_y + 0.8}] [expr {$x(17) + 6.0}] [expr {$row_y + 11.9}]
+    rect metal3 $edge [expr {$casc_y + 0.8}] [expr {$x(17) + 3.5}] [expr {$casc_y + 11.9}]
+
+    # Cascode gates on VSS: one bar from unit 1 to unit 17, tied up to the substrate ring at
+    # every unit outside the ring's notch round RP
+    rect metal1 [expr {$x(1) - 3.34}] [expr {$casc_y + 12.525}] [expr {$x(17) + 3.34}] [expr {$casc_y + 12.815}]
+    foreach i {1 2 3 4 5 6 7 8 10 11 12 13 14 15 16 17} {
+        rect metal1 [expr {$x($i) - 0.5}] [expr {$casc_y + 12.815}] [expr {$x($i) + 0.5}] [expr {$casc_y + 14.5}]
+    }
 
     # GATE across the replica
     rect via1 [expr {$x(8) + 4.6}] [expr {$row_y + 12.54}] [expr {$x(8) + 5.2}] [expr {$row_y + 12.80}]
@@ -189,14 +231,17 @@ proc build {} {
     rect metal2 [expr {$x(8) + 4.5}] [expr {$row_y + 12.525}] [expr {$x(10) - 4.5}] [expr {$row_y + 12.815}]
 
     # REPLICA
-    # Diode-connected: each drain strip meets the gate bar.
-    foreach strip $drains {
-        set dx [expr {$x(9) + $strip}]
-        rect metal1 [expr {$dx - 0.115}] [expr {$row_y + 12.32}] [expr {$dx + 0.115}] [expr {$row_y + 12.525}]
-    }
+    # The gate bar (VB) rises in metal1 over the ring, steps right into the gap before unit 10, and
+    # climbs in metal2 to the cascode's drain strap.
+    set vb_riser [expr {$x(9) + 7.0}]
+    rect metal1 [expr {$x(9) + 4.5}] [expr {$row_y + 12.815}] [expr {$x(9) + 5.5}] [expr {$row_y + 13.8}]
+    rect metal1 [expr {$x(9) + 4.5}] [expr {$row_y + 13.2}] [expr {$vb_riser + 0.4}] [expr {$row_y + 13.8}]
+    rect via1 [expr {$vb_riser - 0.15}] [expr {$row_y + 13.35}] [expr {$vb_riser + 0.15}] [expr {$row_y + 13.65}]
+    rect metal2 [expr {$vb_riser - 0.4}] [expr {$row_y + 13.2}] [expr {$vb_riser + 0.4}] [expr {$casc_y + 11.9}]
+    rect metal2 [expr {$x(9) + 3.5}] [expr {$casc_y + 0.8}] [expr {$vb_riser + 0.4}] [expr {$casc_y + 11.9}]
 
     # DUMMIES
-    # Gate, source, drain and well all on VDDH.
+    # Gate, source, drain and well all on VDDH, in both rows.
     foreach i {0 18} {
         set ux $x($i)
         rect metal2 [expr {$ux - 6.0}] [expr {$row_y - 1.2}] [expr {$ux + 6.0}] [expr {$row_y + 0.8}]
@@ -204,13 +249,20 @@ proc build {} {
             set dx [expr {$ux + $strip}]
             rect metal1 [expr {$dx - 0.115}] [expr {$row_y + 12.32}] [expr {$dx + 0.115}] [expr {$row_y + 12.525}]
         }
+        rect metal2 [expr {$ux - 3.5}] [expr {$row_y + 11.9}] [expr {$ux + 3.5}] [expr {$casc_y + 0.8}]
+        foreach strip $casc_drains {
+            set dx [expr {$ux + $strip}]
+            rect metal1 [expr {$dx - 0.115}] [expr {$casc_y + 12.32}] [expr {$dx + 0.115}] [expr {$casc_y + 12.525}]
+        }
     }
 
     # PSEUDO-RESISTOR
-    # Above the replica: B and the well drop straight onto the replica's gate bar (VB), and A
-    # rises to the HOLD bar under CAC.
+    # Above the replica's cascode: B and the well drop onto the cascode's drain strap (VB), in
+    # metal2 over the cascode's gate bar, and A rises to the HOLD bar under CAC.
     place cobias_pseudores $x(9) $rp_y
-    rect metal1 [expr {$x(9) - 1.0}] [expr {$row_y + 12.815}] [expr {$x(9) + 1.0}] [expr {$rp_y - 1.22}]
+    rect metal2 [expr {$x(9) - 1.0}] [expr {$casc_y + 11.9}] [expr {$x(9) + 1.0}] [expr {$casc_y + 15.9}]
+    rect via1 [expr {$x(9) - 0.8}] [expr {$casc_y + 15.0}] [expr {$x(9) + 0.8}] [expr {$casc_y + 15.7}]
+    rect metal1 [expr {$x(9) - 1.0}] [expr {$casc_y + 14.9}] [expr {$x(9) + 1.0}] [expr {$rp_y - 1.22}]
     rect metal1 [expr {$x(9) + 10.175}] [expr {$rp_y - 1.22}] [expr {$x(9) + 10.405}] [expr {$rp_y - 0.68}]
     set hold_x [expr {$x(9) - 10.2}]
     rect metal1 [expr {$hold_x - 0.4}] [expr {$rp_y + 0.3}] [expr {$hold_x + 0.4}] [expr {$rp_y + 3.2}]
@@ -325,11 +377,15 @@ proc build {} {
     rect via1 [expr {$pad_left + 0.2}] [expr {$low + 0.2}] [expr {$pad_right - 0.2}] [expr {$high - 0.2}]
 
     # GATE PAD
-    # A metal2 riser from MCS's gate bar in unit 10, left of the VB pad, then right onto the pad
+    # A metal2 riser from the end of the bridge over the replica, past the left of unit 10's
+    # cascode, then right under RP's corner and up to the pad
     set riser [expr {$pad_left - 0.7}]
+    set bridge_end [expr {$x(10) - 4.9}]
+    set jog [list [expr {$casc_y + 15.0}] [expr {$casc_y + 15.8}]]
     lassign $gate_pad_y low high
-    rect via1 [expr {$riser - 0.3}] [expr {$row_y + 12.54}] [expr {$riser + 0.3}] [expr {$row_y + 12.80}]
-    rect metal2 [expr {$riser - 0.4}] [expr {$row_y + 12.48}] [expr {$riser + 0.4}] $high
+    rect metal2 [expr {$bridge_end - 0.4}] [expr {$row_y + 12.525}] [expr {$bridge_end + 0.4}] [lindex $jog 1]
+    rect metal2 [expr {$bridge_end - 0.4}] [lindex $jog 0] [expr {$riser + 0.4}] [lindex $jog 1]
+    rect metal2 [expr {$riser - 0.4}] [lindex $jog 0] [expr {$riser + 0.4}] $high
     rect metal2 [expr {$riser - 0.4}] $low $pad_right $high
 
     # SUBSTRATE TIES
@@ -388,7 +444,7 @@ proc build {} {
     pin VDDH metal3 $edge [lindex $vddh_y 0] [expr {$edge + 2.0}] [lindex $vddh_y 1] 1
     pin VSS metal3 $edge [lindex $vss_y 0] [expr {$edge + 2.0}] [lindex $vss_y 1] 2
     pin VREF metal3 $edge [lindex $vref_y 0] [expr {$edge + 2.0}] [lindex $vref_y 1] 3
-    pin IOUT metal3 $edge [expr {$row_y + 0.8}] [expr {$edge + 2.0}] [expr {$row_y + 11.9}] 4
+    pin IOUT metal3 $edge [expr {$casc_y + 0.8}] [expr {$edge + 2.0}] [expr {$casc_y + 11.9}] 4
     pin VB metal2 $pad_left [lindex $vb_pad_y 0] $pad_right [lindex $vb_pad_y 1] 5
     pin NBIAS metal4 $edge [lindex $nbias_y 0] [expr {$edge + 2.0}] [lindex $nbias_y 1] 6
     pin OPOUT metal2 [lindex $stub(OUT) 0] $opamp_height [lindex $stub(OUT) 1] [expr {$opamp_height + 1.2}] 7
@@ -452,7 +508,7 @@ proc build {} {
     # Only the core's own cells are written. Rewriting the op-amp's and pseudo-resistor's cells,
     # which their scripts wrote moments before, made Magic report out-of-date timestamps whenever
     # those scripts crossed a second boundary.
-    writeall force cobias_core cobias_core_unit cobias_core_rfb cobias_core_cac
+    writeall force cobias_core cobias_core_unit cobias_core_cascode cobias_core_rfb cobias_core_cac
     gds write cobias_core.gds
     if {$errors != 0} {
         error "$errors DRC errors"

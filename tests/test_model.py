@@ -117,10 +117,10 @@ def test_missing_or_garbled_port_run_fails(tmp_path):
 def test_core_devices_are_grouped_by_their_nets():
     ports, devices = modelbench.core_devices((CASES / "model_core.spice").read_text())
     groups = modelbench.assign(ports, devices)
-    assert {name for name, group in groups.items() if group == "mcs"} == {"x0", "x1"}
+    assert {name for name, group in groups.items() if group == "mcs"} == {"x0", "x1", "x15", "x16"}
     assert {name for name, group in groups.items() if group == "rfb"} == {"x4"}
     assert {name for name, group in groups.items() if group == "rp"} == {"x6", "x7"}
-    assert groups["x2"] == groups["x3"] == groups["x5"] == groups["x8"] == groups["x14"] == "opamp"
+    assert groups["x2"] == groups["x3"] == groups["x5"] == groups["x8"] == groups["x14"] == groups["x17"] == "opamp"
     assert "cw0" not in groups
     assert modelbench.netlist_kind(devices) == "extracted"
 

@@ -106,6 +106,8 @@ foreach state 1 0
   foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let term = "onoise.m.xcore.xmcs{$unit}.msky130_fd_pr__pfet_g5v0d10v5"
     let mcs = mcs + term^2
+    let term = "onoise.m.xcore.xmcc{$unit}.msky130_fd_pr__pfet_g5v0d10v5"
+    let mcs = mcs + term^2
   end
   let opamp = 0*onoise_spectrum
   foreach part xm1 xm2 xm1c xm2c xmt xm6 xmnb xmdp1 xmdp2 xmdp3
@@ -117,7 +119,7 @@ foreach state 1 0
     let opamp = opamp + term^2
   end
   let rp = "onoise.m.xcore.xrp.xma.msky130_fd_pr__pfet_g5v0d10v5"^2 + "onoise.m.xcore.xrp.xmb.msky130_fd_pr__pfet_g5v0d10v5"^2
-  let replica = "onoise.m.xcore.xmrep.msky130_fd_pr__pfet_g5v0d10v5"^2
+  let replica = "onoise.m.xcore.xmrep.msky130_fd_pr__pfet_g5v0d10v5"^2 + "onoise.m.xcore.xmrepc.msky130_fd_pr__pfet_g5v0d10v5"^2
   let rfb = onoise_r.xcore.xrfb.x0.rbody^2 + onoise_r.xcore.xrfb.x0.rhead^2
   let bench = onoise_rvref^2 + onoise_rrst^2
   foreach part xmb1 xmb2 xmb3 xmb4

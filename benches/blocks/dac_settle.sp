@@ -42,9 +42,11 @@ Cw_vb vb 0 30f
 * Under reset VB carries the replica, the reset switch, the gate of MCS and CAC to the op-amp
 * output, so all of them load OUT while the code changes.
 Vmeas vb out 0
-XREP vb vb vref vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=2 nf=5 ad=45 as=45 pd=153.6 ps=153.6
+XREP xr vb vref vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=2 nf=5 ad=45 as=45 pd=153.6 ps=153.6
+XREPC vb 0 xr vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=1 nf=5 ad=45 as=45 pd=153.6 ps=153.6
 XSW hold rst vb vb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMCS iout hold vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=80 ad=600 as=615 pd=2048 ps=2099.2
+XMCS x hold vref vref sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=80 ad=600 as=615 pd=2048 ps=2099.2
+XMCC iout 0 x vref sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=1 nf=80 ad=600 as=615 pd=2048 ps=2099.2
 Rsensor iout 0 1.4k
 XCAC hold fb sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 

@@ -8,7 +8,8 @@
 * VB FROM THE REPLICA
 VREF vref 0 2.0
 IDAC vb 0 25u
-XMREP vb vb vref vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=2 nf=5 ad=45 as=45 pd=153.6 ps=153.6
+XMREP xr vb vref vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=2 nf=5 ad=45 as=45 pd=153.6 ps=153.6
+XMREPC vb 0 xr vref sky130_fd_pr__pfet_g5v0d10v5 w=125 l=1 nf=5 ad=45 as=45 pd=153.6 ps=153.6
 
 * HOLD SIDE, DRIVEN AT VB PLUS A STEP
 Ehold hold_level 0 vb 0 1
