@@ -12,8 +12,8 @@ XM1C MIRG VPC D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21
 XM2C X2 VPC D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4
 
 * CASCODED MIRROR LOAD
-XM3 MIRS MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=3 as=6 pd=11.2 ps=22.4 ; short enough to keep the mirror pole far above unity gain
-XM4 X2S MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=3 as=6 pd=11.2 ps=22.4
+XM3 MIRS MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; 80 um2 each, since the load's mismatch sets most of the input offset
+XM4 X2S MIRG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=6 as=12 pd=21.2 ps=42.4
 XM3C MIRG VPC MIRS VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4 ; cascode lifts the first-stage gain past 80 dB
 XM4C X2 VPC X2S VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=12 pd=21.2 ps=42.4
 

@@ -124,12 +124,13 @@ proc build {} {
 
     # Sites of the macro's other blocks, which the top cell places in this frame. The DAC sits
     # under CAC with its top at dac_top, and the reset switch to the right of the VB and GATE pads.
-    set dac_site {3.0 165.12 304.0}
-    set dac_top 365.12
-    set switch_site {164.5 150.32 190.0 162.12}
+    # They follow RP, so that they move with the op-amp's height.
+    set dac_site [list 3.0 [expr {$rp_y + 15.07}] 304.0]
+    set dac_top [expr {$rp_y + 215.07}]
+    set switch_site [list 164.5 [expr {$rp_y + 0.27}] 190.0 [expr {$rp_y + 12.07}]]
     set pad_x {162.5 164.5}
-    set vb_pad_y {150.62 151.62}
-    set gate_pad_y {153.12 154.12}
+    set vb_pad_y [list [expr {$rp_y + 0.57}] [expr {$rp_y + 1.57}]]
+    set gate_pad_y [list [expr {$rp_y + 3.07}] [expr {$rp_y + 4.07}]]
     set hold_port_x {170.0 174.0}
 
     # Substrate ties keep 0.43 um from every n-well. The left side of the ring round the two rows

@@ -73,7 +73,7 @@ proc build {} {
 
     # OUTLINE AND PINS
     set width 158.5
-    set height 71.5
+    set height 76.5
     set pin_low [expr {$height - 3.0}]
 
     # DEVICE CELLS
@@ -89,7 +89,7 @@ proc build {} {
     set ncascode [device ncascode $nmos w 10 l 1 nf 1 botc 0 viagb 100]
     set stack_unit [device stack_unit $nmos w 0.42 l 20 nf 1 botc 0 viagb 100]
     set pcascode [device pcascode $pmos w 10 l 1 nf 1 topc 0 viagt 100]
-    set mirror [device mirror $pmos w 5 l 2 nf 4 topc 0 viagt 100 viagb 100]
+    set mirror [device mirror $pmos w 10 l 4 nf 4 topc 0 viagt 100 viagb 100]
     set output [device output $pmos w 20 l 1 nf 20 topc 0 viagt 100]
     set diode [device diode $pmos w 1 l 4 nf 1 topc 0 viagt 100]
     set detector [device detector $pmos w 4 l 4 nf 2 topc 0 viagt 100]
@@ -101,9 +101,11 @@ proc build {} {
     # FLOORPLAN
     # XM5 on the left over the Miller capacitors, the first stage in a column on the right, and
     # three risers (ON, NBIAS, VDDH) between them. Bottom-row rings sit on the VSS rail and the
-    # PMOS rings on the VDDH rail.
+    # PMOS rings on the VDDH rail. The mirror's ring reaches 5 um above the other PMOS rings, so the
+    # rail steps up to mirror_top over the first stage.
     set ring_low 1.25
     set ring_top 67.26
+    set mirror_top 72.26
     set center_a 124.0
     set x_out 22.57
     set x_sink6 18.83
@@ -112,7 +114,7 @@ proc build {} {
     set y_pair 20.335
     set y_ncascode 38.61
     set y_pcascode 53.755
-    set y_mirror 63.925
+    set y_mirror [expr {$mirror_top - 5.835}]
     set y_output [expr {$ring_top - 10.835}]
     set x_cap 54.45
     set y_cap 27.28
@@ -148,7 +150,7 @@ proc build {} {
     # One well over each PMOS group, since separate wells would need 2 um between them
     rect nwell [expr {$x_out - 14.045}] [expr {$y_output - 11.31}] 91.0 [expr {$ring_top + 0.475}]
     rect nwell [expr {$center_a - 6.935}] [expr {$y_pcascode - 6.31}] [expr {$center_a + 6.935}] \
-        [expr {$ring_top + 0.475}]
+        [expr {$mirror_top + 0.475}]
 
     # XM5's well starts 37 um above the bottom row's guard rings, so a substrate tie runs under it
     # between the Miller capacitors and the well, and down the left edge into the VSS rail.
@@ -161,8 +163,12 @@ proc build {} {
     for {set x 2.0} {$x < $width - 2.0} {set x [expr {$x + 10.0}]} {
         rect via1 $x 0.3 [expr {$x + 1.0}] 1.0
     }
-    rect metal1 [expr {$x_out - 13.57}] [expr {$ring_top - 0.36}] [expr {$center_a + 7.0}] \
+    rect metal1 [expr {$x_out - 13.57}] [expr {$ring_top - 0.36}] [expr {$center_a - 10.0}] \
         [expr {$ring_top + 1.64}]
+    rect metal1 [expr {$center_a - 11.4}] [expr {$ring_top - 0.36}] [expr {$center_a - 10.0}] \
+        [expr {$mirror_top + 1.64}]
+    rect metal1 [expr {$center_a - 11.4}] [expr {$mirror_top - 0.36}] [expr {$center_a + 10.0}] \
+        [expr {$mirror_top + 1.64}]
 
     # VSS strip on the right edge, labelled at its top as the pin
     set vss_left [expr {$width - 6.5}]
@@ -176,7 +182,7 @@ proc build {} {
 
     # PMOS cascode rings to the mirror ring
     rect metal1 [expr {$center_a - 5.2}] [expr {$y_pcascode + 5.72}] [expr {$center_a + 5.2}] \
-        [expr {$y_mirror - 3.22}]
+        [expr {$y_mirror - 5.72}]
 
     # BOTTOM ROW
     # Sources run down into the rings on the VSS rail
@@ -336,16 +342,16 @@ proc build {} {
     # Strips MIRS VDDH X2S VDDH MIRS, so the fingers run XM3 XM4 XM4 XM3
     set yc [expr {$y_mirror + 0.18}]
     foreach k {1 3} {
-        set sx [expr {$center_a + ($k - 2) * 2.29}]
-        rect metal1 [expr {$sx - 0.115}] [expr {$yc + 2.45}] [expr {$sx + 0.115}] $ring_top
+        set sx [expr {$center_a + ($k - 2) * 4.29}]
+        rect metal1 [expr {$sx - 0.115}] [expr {$yc + 4.95}] [expr {$sx + 0.115}] $mirror_top
     }
-    rect metal2 [expr {$center_a - 9.4}] [expr {$yc - 2.2}] [expr {$center_a + 4.9}] [expr {$yc - 0.9}]
-    strip_via [expr {$center_a - 4.58}] [expr {$yc - 2.1}] [expr {$yc - 1.1}]
-    strip_via [expr {$center_a + 4.58}] [expr {$yc - 2.1}] [expr {$yc - 1.1}]
+    rect metal2 [expr {$center_a - 9.4}] [expr {$yc - 2.2}] [expr {$center_a + 8.9}] [expr {$yc - 0.9}]
+    strip_via [expr {$center_a - 8.58}] [expr {$yc - 2.1}] [expr {$yc - 1.1}]
+    strip_via [expr {$center_a + 8.58}] [expr {$yc - 2.1}] [expr {$yc - 1.1}]
     rect metal2 [expr {$center_a - 0.3}] [expr {$yc - 0.3}] [expr {$center_a + 9.4}] [expr {$yc + 1.1}]
     strip_via $center_a [expr {$yc - 0.1}] [expr {$yc + 0.9}]
-    set mirror_pad [expr {$yc - 2.5 - 0.435}]
-    rect metal1 [expr {$center_a - 4.415}] [expr {$mirror_pad - 0.03}] [expr {$center_a + 4.415}] [expr {$mirror_pad + 0.23}]
+    set mirror_pad [expr {$yc - 5.0 - 0.435}]
+    rect metal1 [expr {$center_a - 8.415}] [expr {$mirror_pad - 0.03}] [expr {$center_a + 8.415}] [expr {$mirror_pad + 0.23}]
     rect via1 [expr {$center_a + 2.8}] [expr {$mirror_pad - 0.03}] [expr {$center_a + 3.8}] [expr {$mirror_pad + 0.23}]
     rect metal2 [expr {$center_a + 2.7}] [expr {$mirror_pad - 0.2}] [expr {$center_a + 7.9}] [expr {$mirror_pad + 0.45}]
 
