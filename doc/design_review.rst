@@ -197,11 +197,10 @@ cases that failed, and how each is now covered:
        (seeds 90001 to 90030) at 1.05, 1.3, 1.6 and 1.75 kOhm at ss_cold, run outside CI and recorded
        in doc/trim_samples.md.
    * - 21
-     - The code trimmed at 27 C drifted 28 mV over 0 to 85 C, since the DAC's stacks did not track
-       the 5/2 um reference diode.
+     - The code trimmed at 27 C drifted 28 mV over 0 to 85 C.
      - trim missed by nine times its window
-     - Reference of unit stacks. MCS against the replica still drifts.
-     - trim_held rows (open), DAC tempco row.
+     - DAC reference of unit stacks, cascoded MCS and replica, larger op-amp mirror load.
+     - trim_held rows, DAC tempco row.
 
 Released operating point
 ------------------------

@@ -92,13 +92,13 @@ doc/datasheet.md gives every row at each corner, with the pins, the power-up and
 
 ## Layout
 
-The core (MCS, the replica, the op-amp, RFB, RP and CAC) is drawn by short Magic scripts in layout/, one a block, that place the kit's device generators at fixed coordinates and draw each wire. The DAC, the level shifters and the reset switch stay schematic. MCS and the replica form one row of 17 units with a dummy at each end and the replica in the centre, each unit in its own n-well island. The op-amp's input pair is common-centroid, and CAC is a 6 x 6 MIM array with its top plates on HOLD.
+The core (MCS and its cascodes, the replica, the op-amp, RFB, RP and CAC), the DAC and the level shifter are drawn by short Magic scripts in layout/, one a block, that place the kit's device generators at fixed coordinates and draw each wire. The top cell, which places the core, the shifter row and the reset switch, is drawn in part (signoff/pending). MCS and the replica form one row of 17 units with a dummy at each end and the replica in the centre, each unit in its own n-well island, and a row of 19 cascodes sits over it, each in its unit's well. The op-amp's input pair is common-centroid, and CAC is a 6 x 6 MIM array with its top plates on HOLD.
 
 ![cobias_core](doc/layout.png)
 
-The core measures 307.31 x 310.73 um, 95,492 um2 against the 0.15 mm2 budget (`make layout`, Magic's own count). signoff/cobias_core.toml runs DRC, LVS and extraction on it, a mismatch run of the replica against MCS, and the planted fault of the replica's gate left open, which LVS must catch. Every row of signoff/cobias.toml simulates the core from that extraction (capacitance only).
+The core measures 308.25 x 372.12 um, 114,704 um2 against the 0.15 mm2 budget (`make layout`, Magic's own count, which includes the DAC's site under CAC). signoff/cobias_core.toml runs DRC, LVS and extraction on it, a mismatch run of the replica against MCS, and the planted fault of the replica's gate left open, which LVS must catch. Every row of signoff/cobias.toml simulates the core and the level shifters from their extractions (capacitance only), and the DAC from its schematic.
 
-The replica's mismatch against MCS is the main open risk of the layout. In 30 schematic samples at tt its sigma was 1.7 to 1.8 % about a nominal 1.7 %, and one sample fell outside the -2.0 to 5.5 % that the span rows leave. CI runs 5 samples on the extracted core.
+The replica's mismatch against MCS is the main open risk of the layout. With the cascodes the nominal ratio is 0.02 % at tt, and most of the spread comes from the op-amp's offset, which moves MCS by about 1.4 % per mV. On the extracted core the 5 samples of the mirror row give -1.49 to +1.34 % against the -2.0 to 5.5 % window (`signoff sim signoff/cobias_core.toml mirror --corner tt`).
 
 ## Commands
 

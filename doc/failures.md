@@ -108,7 +108,7 @@ benches/model/rp_hold.sp now sets HOLD's DC offset through a 1e30 H inductor and
 
 **Mismatch samples at one corner.** The DAC's code-step row with `samples = 3` and no corner list ran its three samples at tt and nothing at ss_cold or ff_hot, while the spec check's corners item still passed with all three. The row now names its corners, which runs the samples at each of them.
 
-**Trim held over temperature.** The trim is run once in production, at 27 C, 5.0 V and 1.8 V, and the code is then held over 0 to 85 C, but every trim bench searched the code at the corner it judged. With the code held (trim_held), the drop moved by -7.8 to -9.9 mV at 0 C and +15.3 to +18.9 mV at 85 C at the three corners. The DAC's unit stacks of 13 series 2 um gates drifted by +617 to +847 ppm/K against the reference diode of four single 5/2 um devices. The diode is now made of 136 unit stacks, the same device as every leg, and the DAC's own tempco row gives 0.02 to 0.03 % over 0 to 85 C. What is left is MCS against the replica, +0.3 to +0.5 % from 27 to 85 C: MCS sits at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls about 90 mV as it warms, and both work near weak inversion at L = 2 um. Three attempts, each run with signoff sim trim_held on the core's extraction unless noted, nominal and 5 mismatch samples:
-- Reference of 136 unit stacks: worst +2.37 mV nominal and 3.27 mV over the samples (ss_cold, 1.75 kOhm), down from 18.9 mV. Drawn as two chains of 68, it is the design now, and .ci/run at f262ded gives +2.46 mV nominal (ss_cold, 1.05 kOhm) and -2.14 to +3.45 mV over the samples (1.75 kOhm, tt and ss_cold).
-- Reference of 178 stacks of 17 gates, whose longer stacks give the DAC about -0.13 % at 85 C against the mirror's rise: 2.65 mV at ss_cold over the samples, at 1.7 times the reference's area.
-- A PMOS cascode (w = 125, l = 1, gate on VSS) under each MCS unit and under the replica, so that both see the same source-drain voltage, on the core's schematic (--schematic): 1.69 mV at ss_cold and 1.19 mV at tt over the samples, with noise, margins, settle, codestep, ripple and span met at tt. The drawn core does not have the cascodes yet, so both held rows stay open.
+**Trim held over temperature.** The trim is run once in production, at 27 C, 5.0 V and 1.8 V, and the code is then held over 0 to 85 C, but every trim bench searched the code at the corner it judged. With the code held (trim_held), the drop moved by -7.8 to -9.9 mV at 0 C and +15.3 to +18.9 mV at 85 C at the three corners. Three causes were found and mended in turn. Each step was run with signoff sim trim_held on the core's extraction, nominal and 5 mismatch samples at tt, ss_cold and ff_hot, unless noted:
+- The DAC's unit stacks of 13 series 2 um gates drifted by +617 to +847 ppm/K against the reference diode of four single 5/2 um devices. The diode is now made of 136 unit stacks, drawn as two chains of 68, and the DAC's own tempco row gives 0.02 to 0.03 % over 0 to 85 C. That left +2.46 mV nominal (ss_cold, 1.05 kOhm) and -2.14 to +3.45 mV over the samples in .ci/run at f262ded. A reference of 178 stacks of 17 gates, whose longer stacks turn the DAC's drift negative, gave 2.65 mV at ss_cold over the samples at 1.7 times the area, and was not kept.
+- MCS sat at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls about 90 mV as it warms, so their ratio rose by 0.3 to 0.5 % from 27 to 85 C near weak inversion at L = 2 um. Each MCS unit and the replica now drive through a PMOS cascode (w = 125, l = 1, gate on VSS) in the unit's n-well, which holds both drains at 1.29 V (tt), and the core has a second row for them. On the drawn core the nominal rows were met (-1.08 to +1.29 mV), but one sample gave -2.26 mV (ss_cold, 1.75 kOhm), and the mirror_mismatch row fell to -2.11 % at tt. The cascodes had removed the +1.7 % offset between MCS and the replica, which had kept the mirror row's samples inside its window.
+- The spread that was left came mostly from the op-amp's offset. S less VREF ran from -1.27 to +1.65 mV over the mirror row's samples and moved the ratio by about 1.4 % per mV, and the sample that was 7.1 % off at ss_cold lost 0.5 % of it by 85 C, because gm/Id falls as MCS warms. The op-amp's PMOS mirror load (XM3, XM4) is now 80 um2 a device at the same W/L, up from 20 um2, which on the core's schematic cut the mirror row's sigma from 1.54 to 1.02 %. With the drawn core and op-amp, `make signoff` gives trim_held -1.09 to +1.28 mV, trim_held_mismatch -1.30 to +1.77 mV (ff_hot, 1.75 kOhm, sample 2) and mirror_mismatch -1.49 to +1.34 %, with noise at 10 kHz 2.10 to 2.68 pA/rtHz and the TIA's margin at least 70.4 degrees.
