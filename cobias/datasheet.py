@@ -121,9 +121,13 @@ def core_extracted(config):
     return bool(cells) or ("cobias_core" in library.get("cells", []) and bool(library.get("layout")))
 
 
+def extracted(config, name):
+    return any(cell.get("name") == name and cell.get("layout") for cell in config.get("cell", []))
+
+
 def netlist_of(spec, config):
-    """Where a row's figure comes from: the model, the extracted core (with the DAC and level shifters from their
-    schematics) or a schematic alone."""
+    """Where a row's figure comes from: the model, the extracted core (with the level shifters as the configuration
+    has them and the DAC from its schematic), the extracted shifter alone or a schematic alone."""
     bench_name = spec["figure"].split(".")[0]
     if bench_name == "model":
         return "model"
@@ -138,7 +142,8 @@ def netlist_of(spec, config):
         deck = _text(config["root"] / bench["deck"])
         with_core = bool(re.search(r"\bcobias\.spice\b|\bcobias_core\b", deck))
     if not with_core:
-        return "schematic"
+        shifter = "command" not in bench and re.search(r"\bcobias_ls\b", deck)
+        return "extracted shifter" if shifter and extracted(config, "cobias_ls") else "schematic"
     return "extracted core" if core_extracted(config) else "schematic"
 
 

@@ -46,6 +46,15 @@ def test_a_missed_row_is_marked_on_its_schematic():
     assert lines_of(rows())["ls_gate_source"].endswith("| at most 5.5 V | 5.01 | 4.5 | 5.51 | schematic | missed |")
 
 
+def test_a_shifter_row_names_the_extracted_shifter_where_the_shifter_is_drawn():
+    config = datasheet.configuration(CONFIG)
+    config["cell"] = config.get("cell", []) + [{"name": "cobias_ls", "layout": "build/layout/cobias_ls.gds"}]
+    found = datasheet.results(config, CASES / "datasheet_run", datasheet.read_pending(CASES / "datasheet_pending"))
+    lines = lines_of(found)
+    assert lines["ls_gate_source"].endswith("| extracted shifter | missed |")
+    assert lines["overhead_power"].endswith("| extracted core | met |")
+
+
 def test_a_pending_row_gives_its_reason():
     line = lines_of(rows())["model_noise"]
     assert line.endswith("| not measured | not measured | not measured | model | pending: the model bench is not built yet |")

@@ -56,35 +56,35 @@ The nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The se
 
 <!-- Results: written by make datasheet from the last sign-off run. Do not edit by hand. -->
 
-From `signoff run signoff/cobias.toml` (SIGNOFF OPEN), whose report.json was written on 2026-12-23 15:09 UTC, worst over the corners tt (5 V, 27 C, VDDL 1.8 V), ss_cold (ss, 4.5 V, 0 C, res and cap high, VDDL 1.62 V), ff_hot (ff, 5.5 V, 85 C, res and cap low, VDDL 1.98 V). The figures at each corner are in doc/datasheet.md.
+From `signoff run signoff/cobias.toml` (SIGNOFF OPEN), whose report.json was written on 2026-12-23 17:29 UTC, worst over the corners tt (5 V, 27 C, VDDL 1.8 V), ss_cold (ss, 4.5 V, 0 C, res and cap high, VDDL 1.62 V), ff_hot (ff, 5.5 V, 85 C, res and cap low, VDDL 1.98 V). The figures at each corner are in doc/datasheet.md.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Bias-current noise at 10 kHz, 400 uA into 1.4 kOhm, extracted core (.noise) | at most 4.5 pA/rtHz | 2.661 pA/rtHz | ff_hot | extracted core | met |
-| Bias-current noise at 1 kHz, 400 uA into 1.4 kOhm, extracted core | at most 5 pA/rtHz | 2.868 pA/rtHz | tt | extracted core | met (stretch) |
-| Reset-held noise over closed-loop noise at 10 kHz, extracted core | at least 2 | 66.56 | tt | extracted core | met (stretch) |
-| Sensor drop after trim less 420 mV, 1.05 and 1.75 kOhm, every corner and mismatch sample, on transistors | at least -2, at most 2 mV | -1.013 mV | tt rs=1750 sample 6 | extracted core | met |
-| Sensor drop before trim less 420 mV (reported) | none (reported) | -7.112 to 24.75 mV |  | extracted core | reported |
-| Current moved by a 100 mV, 10 kHz ripple on VDDH, extracted core | at most 1 uA | 0.0017 uA | ff_hot | extracted core | met |
+| Bias-current noise at 10 kHz, 400 uA into 1.4 kOhm, extracted core (.noise) | at most 4.5 pA/rtHz | 2.676 pA/rtHz | ff_hot | extracted core | met |
+| Bias-current noise at 1 kHz, 400 uA into 1.4 kOhm, extracted core | at most 5 pA/rtHz | 2.867 pA/rtHz | tt | extracted core | met (stretch) |
+| Reset-held noise over closed-loop noise at 10 kHz, extracted core | at least 2 | 63.89 | tt | extracted core | met (stretch) |
+| Sensor drop after trim less 420 mV, 1.05 and 1.75 kOhm, every corner and mismatch sample, on transistors | at least -2, at most 2 mV | 1.033 mV | ff_hot rs=1750 sample 6 | extracted core | met |
+| Sensor drop before trim less 420 mV (reported) | none (reported) | -4.165 to 9.132 mV |  | extracted core | reported |
+| Current moved by a 100 mV, 10 kHz ripple on VDDH, extracted core | at most 1 uA | 0.0015 uA | ff_hot | extracted core | met |
 | Peak current moved by a 100 mV, 10 MHz square wave with 1 ns edges on VDDL, extracted core | at most 0.5 uA | 0 uA | tt | extracted core | met |
-| Phase margin of the TIA loop, 1.05 and 1.75 kOhm, extracted core | at least 55 deg | 76.01 deg | ff_hot rs=1750 | extracted core | met |
-| Phase margin of the gate loop, 1.05 and 1.75 kOhm, extracted core | at least 55 deg | 80.01 deg | ss_cold rs=1050 | extracted core | met |
-| Current 20 us after reset release against its value under reset, on transistors | at least -0.5, at most 0.5 % | 0.007618 % | ff_hot | extracted core | met |
+| Phase margin of the TIA loop, 1.05 and 1.75 kOhm, extracted core | at least 55 deg | 70.42 deg | tt rs=1750 | extracted core | met |
+| Phase margin of the gate loop, 1.05 and 1.75 kOhm, extracted core | at least 55 deg | 74.43 deg | ss_cold rs=1750 | extracted core | met |
+| Current 20 us after reset release against its value under reset, on transistors | at least -0.5, at most 0.5 % | 0.00786 % | ff_hot | extracted core | met |
 | VDDH current less sensor current, times VDDH, plus the VDDL power, on transistors | at most 2.7 mW | 0.2361 mW | tt | extracted core | met |
-| Current at code 0 into 1.4 kOhm after power-up and reset release, on transistors | at most 200 uA | 192.8 uA | tt | extracted core | met |
-| Current at code 255 into 1.4 kOhm after power-up and reset release, on transistors | at least 470 uA | 488.3 uA | tt | extracted core | met |
-| Current at code 255 into 1.4 kOhm after power-up and reset release at every corner, on transistors | at least 400 uA | 486.6 uA | ss_cold | extracted core | met |
-| Model noise at 10 kHz against the transistor .noise at the same corner | at least -15, at most 15 % | -0.01625 % | tt | model | met |
+| Current at code 0 into 1.4 kOhm after power-up and reset release, on transistors | at most 200 uA | 184.2 uA | tt | extracted core | met |
+| Current at code 255 into 1.4 kOhm after power-up and reset release, on transistors | at least 470 uA | 484 uA | tt | extracted core | met |
+| Current at code 255 into 1.4 kOhm after power-up and reset release at every corner, on transistors | at least 400 uA | 483.3 uA | ss_cold | extracted core | met |
+| Model noise at 10 kHz against the transistor .noise at the same corner | at least -15, at most 15 % | 0.07424 % | ff_hot | model | met |
 | Trim yield over 1000 sensors from 1.05 to 1.75 kOhm, from the model (reported) | none (reported) | 100 % |  | model | reported |
-| 1.05 kOhm stepped from code 48 to 184 under a 50 us RESET pulse: sensor drop 20 us after release against the settled point | at least -0.2, at most 0.2 mV | -0.08019 mV | ss_cold | extracted core | met |
-| Sensor drop less 420 mV over 0 to 85 C and the supply range, code trimmed at 27 C, 5.0 V and 1.8 V, 1.05 and 1.75 kOhm, on transistors | at least -2, at most 2 mV | 2.465 mV | ss_cold rs=1050 | extracted core | missed: unmet by 0.46 mV: with the code trimmed at 27 C, 5.0 V and 1.8 V and held, the drop is +2.46 mV off at 85 C (ss_cold, 1.05 kOhm, make signoff). The DAC keeps its ratio to IREF within 0.03 %, and what is left is MCS against the replica, +0.3 to +0.5 % from 27 to 85 C, because MCS sits at 1.58 V source-drain and the diode-connected replica at its gate-source, which falls as it warms. Cascodes with their gates on VSS under MCS and the replica meet the row on the core's schematic (doc/failures.md), and the drawn core does not have them yet |
-| The same with 5 mismatch samples at every corner | at least -2, at most 2 mV | 3.449 mV | ss_cold rs=1750 sample 4 | extracted core | missed: unmet by 1.45 mV (3.45 mV at ss_cold, 1.75 kOhm, sample 4, and -2.14 mV at tt, 1.75 kOhm, sample 2, in .ci/run at f262ded) for the same mirror drift as trim_held |
-| Sensor current in the 1 ms from the end of a 10 us supply ramp with IREF open or arriving late, on transistors | at most 5 uA | 0.1948 uA | ff_hot | extracted core | met |
-| Sensor current in the 1 ms from the end of a 10 us supply ramp with VREF open, on transistors | at most 5 uA | 0.401 uA | ff_hot | extracted core | met |
-| Largest gate-source of any 5 V device in the level shifter at either input edge | at most 5.5 V | 5.514 V | ff_hot | schematic | missed, out of reach: unmet at ff_hot by 14 mV (5.5138 V on the extracted shifter, ls_switch bench, and 5.5168 V at the ff 5.5 V 0 C crossing): at VDDH 5.5 V a rail-to-rail gate already holds 5.5 V at rest, so any charge an edge moves past a rail exceeds the rating; three recorded attempts, best 4.5 mV |
-| Largest forward bias of any junction in the level shifter at either input edge | at most 0.3 V | 0.1371 V | tt | schematic | met |
-| MCS current against 16 times the replica's at code 184 under reset, extracted core, 5 mismatch samples. The nominal 1.7 % may move 3.8 % up before code 0 reaches 200 uA (192.7 uA at tt) and 3.7 % down before code 255 falls to 470 uA (488.1 uA) | at least -2, at most 5.5 % | -1.075 % | tt sample 4 | extracted core | met |
-| Core area, against its budget | at most 0.15 mm2 | 0.1048 mm2 | | layout | met |
+| 1.05 kOhm stepped from code 48 to 184 under a 50 us RESET pulse: sensor drop 20 us after release against the settled point | at least -0.2, at most 0.2 mV | -0.09076 mV | ss_cold | extracted core | met |
+| Sensor drop less 420 mV over 0 to 85 C and the supply range, code trimmed at 27 C, 5.0 V and 1.8 V, 1.05 and 1.75 kOhm, on transistors | at least -2, at most 2 mV | 1.277 mV | ss_cold rs=1750 | extracted core | met |
+| The same with 5 mismatch samples at every corner | at least -2, at most 2 mV | 1.771 mV | ff_hot rs=1750 sample 2 | extracted core | met |
+| Sensor current in the 1 ms from the end of a 10 us supply ramp with IREF open or arriving late, on transistors | at most 5 uA | 0.07121 uA | ss_cold | extracted core | met |
+| Sensor current in the 1 ms from the end of a 10 us supply ramp with VREF open, on transistors | at most 5 uA | 0.328 uA | ff_hot | extracted core | met |
+| Largest gate-source of any 5 V device in the level shifter at either input edge | at most 5.5 V | 5.514 V | ff_hot | extracted shifter | missed, out of reach: unmet at ff_hot by 14 mV (5.5138 V on the extracted shifter, ls_switch bench, and 5.5168 V at the ff 5.5 V 0 C crossing): at VDDH 5.5 V a rail-to-rail gate already holds 5.5 V at rest, so any charge an edge moves past a rail exceeds the rating; three recorded attempts, best 4.5 mV |
+| Largest forward bias of any junction in the level shifter at either input edge | at most 0.3 V | 0.1371 V | tt | extracted shifter | met |
+| MCS current against 16 times the replica's at code 184 under reset, extracted core, 5 mismatch samples. The nominal 0.02 % may move 8.6 % up before code 0 reaches 200 uA (184.2 uA at tt) and 2.9 % down before code 255 falls to 470 uA (484.0 uA), so both limits are tighter than the span needs | at least -2, at most 5.5 % | -1.491 % | tt sample 3 | extracted core | met |
+| Core area, against its budget | at most 0.15 mm2 | 0.1148 mm2 | | layout | met |
 
 <!-- End of the results written by make datasheet. -->
 
