@@ -115,14 +115,12 @@ def configuration(path, root=ROOT):
     return merged
 
 
-def core_extracted(config):
-    cells = [cell for cell in config["cell"] if cell.get("name") == "cobias_core" and cell.get("layout")]
-    library = config["library"]
-    return bool(cells) or ("cobias_core" in library.get("cells", []) and bool(library.get("layout")))
-
-
 def extracted(config, name):
-    return any(cell.get("name") == name and cell.get("layout") for cell in config.get("cell", []))
+    """Whether the configuration simulates a cell from its extraction: a [[cell]] with a layout, or a library of
+    drawn cells that holds it."""
+    cells = [cell for cell in config.get("cell", []) if cell.get("name") == name and cell.get("layout")]
+    library = config["library"]
+    return bool(cells) or (name in library.get("cells", []) and bool(library.get("layout")))
 
 
 def netlist_of(spec, config):
@@ -144,7 +142,7 @@ def netlist_of(spec, config):
     if not with_core:
         shifter = "command" not in bench and re.search(r"\bcobias_ls\b", deck)
         return "extracted shifter" if shifter and extracted(config, "cobias_ls") else "schematic"
-    return "extracted core" if core_extracted(config) else "schematic"
+    return "extracted core" if extracted(config, "cobias_core") else "schematic"
 
 
 # RUN TABLES
@@ -641,16 +639,14 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         "",
         "cobias is a SKY130 hard macro that biases a tunnelling-magnetoresistive sensor of 1.05 to 1.75 kOhm with a "
         "trimmed, low-noise current. A 5 V PMOS current source (MCS) feeds the sensor through 16 cascodes with their "
-        "gates on VSS. Its source is the virtual ground "
-        "of a transimpedance amplifier (TIA) that holds it at VREF and carries the whole bias current through a 3 kOhm "
-        "feedback resistor, and the TIA output is AC-coupled through 60 pF back to the gate of MCS. The loop divides "
+        "gates on VSS. Its source is the virtual ground of a transimpedance amplifier (TIA) that holds it at VREF and "
+        "carries the whole bias current through a 3 kOhm feedback resistor, and the TIA output is AC-coupled through 60 pF back to the gate of MCS. The loop divides "
         "the noise of MCS by its gain, which leaves mostly the noise of the feedback resistor (\"A TMR sensing "
         "microsystem with an ultra-low-noise current bias and a 10-bit current DAC\", Section II.A, equations (1) "
         "and (2)).",
         "",
         "The DC current is set apart from the loop. A 1:16 replica of MCS, with a cascode of its own so that both see "
-        "the same source-drain voltage, carries a fixed 11.5 uA plus an 8-bit DAC in "
-        "steps of 73.5 nA, so the nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The replica's "
+        "the same source-drain voltage, carries a fixed 11.5 uA plus an 8-bit DAC in steps of 73.5 nA, so the nominal transfer is I = 16 (11.5 uA + code x 73.5 nA), 184 to 484 uA. The replica's "
         "gate voltage reaches MCS through a pseudo-resistor, and RESET ties the two gates together. The core (MCS and "
         "its cascodes, the replica, the op-amp, the feedback resistor, the coupling capacitor and the pseudo-resistor), "
         "the DAC and the level shifter are drawn. The top cell, which places them with the reset switch, is drawn in "
@@ -684,8 +680,8 @@ def datasheet(run, core, model_folder, models_by_corner, refresh_figures, plotte
         "",
         "In the macro's rows the core and the level shifters are simulated from their extractions, and the DAC from "
         "its schematic, which LVS matches to the drawn DAC. The level shifter's own rows run it alone from its "
-        "extraction, and the model's rows come from the model bench. Each figure is the worst at its corner over the row's sensors and mismatch samples. A blank is a "
-        "corner at which the row is not stated.",
+        "extraction, and the model's rows come from the model bench. Each figure is the worst at its corner over the "
+        "row's sensors and mismatch samples. A blank is a corner at which the row is not stated.",
         "",
         results_table(run["rows"], corners),
         "",

@@ -103,8 +103,8 @@ proc build {} {
 
     # RESET SWITCH
     # In the box the core leaves free right of its VB and GATE pads, under the HOLD bar and the
-    # lower edge of CAC. Its p-well is isolated by a deep n-well on VREF, and the n-well ring around it overlaps the deep
-    # n-well by 0.4 um outside and 1.1 um inside. Nothing else in the macro has n-well within
+    # lower edge of CAC. Its p-well is isolated by a deep n-well on VREF, and the n-well ring
+    # around it overlaps the deep n-well by 0.4 um outside and 1.1 um inside. Nothing else in the macro has n-well within
     # 4.5 um of the deep n-well. The drain rises straight into the HOLD bar, and the source and
     # body go to VB. The switch and its wires are placed from the core's VB, GATE and HOLD pads.
     lassign $core_pin(VB) - vb_low vb_right vb_high
@@ -147,7 +147,7 @@ proc build {} {
     # From the core's GATE pad to the HOLD bar
     rect metal2 $gate_right $gate_low [expr {$gate_right + 1.5}] $gate_high
     rect metal2 [expr {$gate_right + 0.7}] $gate_low [expr {$gate_right + 1.5}] $hold_y
-    stack 165.6 $hold_y 2 4
+    stack [expr {$gate_right + 1.1}] $hold_y 2 4
 
     # SHIFTER ROW
     # TRIM7 to TRIM0 from the left, then RESET, nearest to the core. The cells abut, so their

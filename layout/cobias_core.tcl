@@ -27,6 +27,23 @@ proc stack {x y from to {width 0.5} {height 0.5}} {
     }
 }
 
+# Via1 down each listed strip of a device at (x, y), over the lower half (y - 12.25 to y - 1.25)
+# or the upper half (y + 0.85 to y + 11.85), and a metal2 strap of half-width reach over them
+proc strap {x y strips half reach} {
+    if {$half eq "lower"} {
+        set low [expr {$y - 12.25}]
+    } else {
+        set low [expr {$y + 0.85}]
+    }
+    set high [expr {$low + 11.0}]
+    foreach strip $strips {
+        set sx [expr {$x + $strip}]
+        rect metal1 [expr {$sx - 0.165}] $low [expr {$sx + 0.165}] $high
+        rect via1 [expr {$sx - 0.13}] [expr {$low + 0.05}] [expr {$sx + 0.13}] [expr {$high - 0.05}]
+    }
+    rect metal2 [expr {$x - $reach}] [expr {$low - 0.05}] [expr {$x + $reach}] [expr {$high + 0.05}]
+}
+
 # A straight piece of substrate tie: p-tap with its contacts and local interconnect, and with
 # metal1 over it unless strap is 0
 proc tie {x1 y1 x2 y2 {strap 1}} {
@@ -161,16 +178,9 @@ proc build {} {
         foreach strip $sources {
             set sx [expr {$ux + $strip}]
             rect metal1 [expr {$sx - 0.115}] [expr {$row_y - 13.22}] [expr {$sx + 0.115}] [expr {$row_y - 12.68}]
-            rect metal1 [expr {$sx - 0.165}] [expr {$row_y - 12.25}] [expr {$sx + 0.165}] [expr {$row_y - 1.25}]
-            rect via1 [expr {$sx - 0.13}] [expr {$row_y - 12.2}] [expr {$sx + 0.13}] [expr {$row_y - 1.3}]
         }
-        foreach strip $drains {
-            set dx [expr {$ux + $strip}]
-            rect metal1 [expr {$dx - 0.165}] [expr {$row_y + 0.85}] [expr {$dx + 0.165}] [expr {$row_y + 11.85}]
-            rect via1 [expr {$dx - 0.13}] [expr {$row_y + 0.9}] [expr {$dx + 0.13}] [expr {$row_y + 11.8}]
-        }
-        rect metal2 [expr {$ux - 6.0}] [expr {$row_y - 12.3}] [expr {$ux + 6.0}] [expr {$row_y - 1.2}]
-        rect metal2 [expr {$ux - 6.0}] [expr {$row_y + 0.8}] [expr {$ux + 6.0}] [expr {$row_y + 11.9}]
+        strap $ux $row_y $sources lower 6.0
+        strap $ux $row_y $drains upper 6.0
     }
 
     # CASCODE ROW
@@ -182,18 +192,8 @@ proc build {} {
     for {set i 0} {$i < 19} {incr i} {
         set ux $x($i)
         place $cascode $ux $casc_y
-        foreach strip $casc_sources {
-            set sx [expr {$ux + $strip}]
-            rect metal1 [expr {$sx - 0.165}] [expr {$casc_y - 12.25}] [expr {$sx + 0.165}] [expr {$casc_y - 1.25}]
-            rect via1 [expr {$sx - 0.13}] [expr {$casc_y - 12.2}] [expr {$sx + 0.13}] [expr {$casc_y - 1.3}]
-        }
-        foreach strip $casc_drains {
-            set dx [expr {$ux + $strip}]
-            rect metal1 [expr {$dx - 0.165}] [expr {$casc_y + 0.85}] [expr {$dx + 0.165}] [expr {$casc_y + 11.85}]
-            rect via1 [expr {$dx - 0.13}] [expr {$casc_y + 0.9}] [expr {$dx + 0.13}] [expr {$casc_y + 11.8}]
-        }
-        rect metal2 [expr {$ux - 3.5}] [expr {$casc_y - 12.3}] [expr {$ux + 3.5}] [expr {$casc_y - 1.2}]
-        rect metal2 [expr {$ux - 3.5}] [expr {$casc_y + 0.8}] [expr {$ux + 3.5}] [expr {$casc_y + 11.9}]
+        strap $ux $casc_y $casc_sources lower 3.5
+        strap $ux $casc_y $casc_drains upper 3.5
         rect metal1 [expr {$ux - 3.34}] [expr {$casc_y + 12.525}] [expr {$ux + 3.34}] [expr {$casc_y + 12.815}]
     }
 

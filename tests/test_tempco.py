@@ -12,7 +12,7 @@ def run(tmp_path, k0, k255, q=0.0, dac=CASES / "tempco_dac.spice"):
     return run_deck(deck, tmp_path / "run")
 
 
-def test_a_current_falling_at_85_c_gives_its_change(tmp_path):
+def test_a_current_rising_at_85_c_gives_its_change(tmp_path):
     assert figure(run(tmp_path, 0.0, 1e-4), "tempco_pct") == pytest.approx(0.58, rel=1e-3)
 
 
